@@ -1,0 +1,2 @@
+.subckt hold_switch hold en vctrl vc1 vdd vss
+.ends

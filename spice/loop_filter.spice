@@ -1,0 +1,2 @@
+.subckt loop_filter vctrl vc1 vss
+.ends

@@ -1,0 +1,2 @@
+.subckt pfd ref fb en up upb dn dnb vdd vss
+.ends

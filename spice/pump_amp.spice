@@ -1,0 +1,2 @@
+.subckt pump_amp vctrl dump iamp vdd vss
+.ends

@@ -1,0 +1,2 @@
+.subckt ref_buffer ref_in ref_out vdd vss
+.ends
