@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+NGSPICE ?= ngspice
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
+RTL := rtl/calib_cosim.sv rtl/calib.sv
+
+.PHONY: all lint clean
+
+all: $(COSIM_LIB)
+
+# D_COSIM LIBRARY
+# vlnggen names its output after the first source ending in .v, so it is given a .v link to the
+# wrapper. It exits 0 even when Verilator fails, so the library is checked afterwards.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/calib_cosim.sv $(COSIM_DIR)/calib_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module calib_cosim \
+	    calib_cosim.v ../../rtl/calib.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@if grep -q '%Error' $(COSIM_DIR)/vlnggen.log || [ ! -s $@ ]; then \
+	    cat $(COSIM_DIR)/vlnggen.log; \
+	    echo "error: vlnggen did not build $@" >&2; \
+	    rm -f $@; \
+	    exit 1; \
+	fi
+	@echo "built $@"
+
+# LINT AND SYNTHESIS CHECK
+lint:
+	verilator --lint-only -Wall --top-module calib_cosim $(RTL)
+	mkdir -p build/calib_test
+	TMPDIR=/tmp yosys -q -l build/calib_test/yosys.log \
+	    -p 'read_slang rtl/calib.sv --top calib; synth -top calib'
+
+clean:
+	rm -rf $(COSIM_DIR) build/calib_test

@@ -1,0 +1,286 @@
+// Band search, loop closing, lock detection and reference watchdog of the PLL.
+module calib (
+    input  logic       \ref ,
+    input  logic       vco,
+    input  logic       en,
+    input  logic [4:0] n,
+    output logic [3:0] band,
+    output logic       hold,
+    output logic       pfd_en,
+    output logic       div_rst_n,
+    output logic [4:0] n_div,
+    output logic       lock
+);
+
+  // SEQUENCER STATES
+  typedef enum logic [2:0] {
+    IDLE      = 3'd0,
+    SAMPLE    = 3'd1,
+    PRECHARGE = 3'd2,
+    SEARCH    = 3'd3,
+    TRACK     = 3'd4
+  } state_t;
+
+  localparam logic [4:0] N_MIN = 5'd8;
+  localparam logic [4:0] N_MAX = 5'd20;
+  localparam logic [3:0] PRECHARGE_LAST = 4'd7;  // 8 reference periods
+  localparam logic [3:0] STEP_LAST = 4'd9;  // 10 reference periods a search step
+  localparam logic [3:0] WINDOW_LAST = 4'd8;  // 9 reference periods a tracking window
+  localparam logic [2:0] EXTRA_STEP = 3'd4;  // counts band k+1 after the bit 0 step
+  localparam logic [3:0] LOW_WINDOWS_MAX = 4'd8;
+  localparam logic [6:0] WATCHDOG_LIMIT = 7'd64;
+
+  function automatic logic [8:0] distance(input logic [8:0] a, input logic [8:0] b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  // ENABLE SYNCHRONISER
+  logic en_meta, en_sync;
+
+  always_ff @(posedge \ref or negedge en) begin
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
+
+  // VCO DOMAIN: WINDOW SYNCHRONISER AND COUNTER
+  logic       window;  // reference domain
+  logic       window_meta, window_sync, window_last;
+  logic [8:0] count;
+
+  always_ff @(negedge vco or negedge en) begin
+    if (!en) begin
+      window_meta <= 1'b0;
+      window_sync <= 1'b0;
+      window_last <= 1'b0;
+      count       <= 9'd0;
+    end else begin
+      window_meta <= window;
+      window_sync <= window_meta;
+      window_last <= window_sync;
+      if (window_sync) begin
+        if (!window_last) count <= 9'd1;
+        else if (count != 9'd511) count <= count + 9'd1;
+      end
+    end
+  end
+
+  // VCO DOMAIN: REFERENCE WATCHDOG
+  logic       ref_meta, ref_sync, ref_last;
+  logic [6:0] idle_cycles;
+  logic       stalled;
+
+  always_ff @(negedge vco or negedge en) begin
+    if (!en) begin
+      ref_meta    <= 1'b0;
+      ref_sync    <= 1'b0;
+      ref_last    <= 1'b0;
+      idle_cycles <= 7'd0;
+    end else begin
+      ref_meta <= \ref ;
+      ref_sync <= ref_meta;
+      ref_last <= ref_sync;
+      if (ref_sync && !ref_last) idle_cycles <= 7'd0;
+      else if (idle_cycles != WATCHDOG_LIMIT) idle_cycles <= idle_cycles + 7'd1;
+    end
+  end
+
+  // The counter saturates at 64, so bit 6 is a clean flop output that can act as an asynchronous reset.
+  assign stalled = idle_cycles[6];
+
+  // SEQUENCER RESET
+  // Asserted at once by en low or a stalled reference, released by two reference edges.
+  logic reset_request, reset_meta, seq_reset;
+
+  assign reset_request = stalled || !en;
+
+  always_ff @(posedge \ref or posedge reset_request) begin
+    if (reset_request) begin
+      reset_meta <= 1'b1;
+      seq_reset  <= 1'b1;
+    end else begin
+      reset_meta <= 1'b0;
+      seq_reset  <= reset_meta;
+    end
+  end
+
+  // N SAMPLING
+  // n_valid and n_div are cleared by en alone, so a watchdog restart goes straight to precharge.
+  logic [4:0] n_first;
+  logic       n_valid;
+  logic       n_accept;
+  state_t     state;
+
+  assign n_accept = (state == SAMPLE) && (n == n_first);
+
+  always_ff @(posedge \ref or negedge en) begin
+    if (!en) begin
+      n_first <= 5'd0;
+      n_valid <= 1'b0;
+      n_div   <= N_MIN;
+    end else begin
+      n_first <= n;
+      if (n_accept) begin
+        n_valid <= 1'b1;
+        if (n < N_MIN) n_div <= N_MIN;
+        else if (n > N_MAX) n_div <= N_MAX;
+        else n_div <= n;
+      end
+    end
+  end
+
+  // SEQUENCER
+  logic [3:0] timer;
+  logic [2:0] step;
+  logic [3:0] band_low;  // band k left by the bit steps
+  logic [8:0] count_below;  // count of band k
+  logic [8:0] count_above;  // count of band k+1
+  logic       below_valid;
+  logic       loop_closed;
+  logic       last_hit;
+  logic [3:0] low_windows;
+  logic [8:0] target;
+  logic       over;
+  logic       hit;
+  logic [3:0] bit_mask;
+  logic [3:0] band_kept;
+  logic       lock_next;
+
+  assign target    = {1'b0, n_div, 3'b000};
+  assign over      = count > target;
+  assign hit       = count == target;
+  assign bit_mask  = 4'b1000 >> step[1:0];
+  assign band_kept = over ? (band & ~bit_mask) : band;
+  assign lock_next = (hit && last_hit) ? 1'b1 : (!hit && !last_hit) ? 1'b0 : lock;
+
+  always_ff @(posedge \ref or posedge seq_reset) begin
+    if (seq_reset) begin
+      state       <= IDLE;
+      timer       <= 4'd0;
+      step        <= 3'd0;
+      band        <= 4'd0;
+      band_low    <= 4'd0;
+      count_below <= 9'd0;
+      count_above <= 9'd0;
+      below_valid <= 1'b0;
+      window      <= 1'b0;
+      loop_closed <= 1'b0;
+      last_hit    <= 1'b0;
+      low_windows <= 4'd0;
+      lock        <= 1'b0;
+    end else begin
+      case (state)
+
+        // wait for enable
+        IDLE: begin
+          timer <= 4'd0;
+          if (en_sync) state <= n_valid ? PRECHARGE : SAMPLE;
+        end
+
+        // two equal samples of n
+        SAMPLE: begin
+          if (n_accept) state <= PRECHARGE;
+        end
+
+        // hold vctrl at mid-rail
+        PRECHARGE: begin
+          loop_closed <= 1'b0;
+          lock        <= 1'b0;
+          window      <= 1'b0;
+          if (timer == PRECHARGE_LAST) begin
+            state       <= SEARCH;
+            timer       <= 4'd0;
+            step        <= 3'd0;
+            band        <= 4'b1000;
+            below_valid <= 1'b0;
+          end else begin
+            timer <= timer + 4'd1;
+          end
+        end
+
+        // settle one period, count for eight, read one period later
+        SEARCH: begin
+          window <= timer < 4'd8;
+          if (timer != STEP_LAST) begin
+            timer <= timer + 4'd1;
+          end else begin
+            timer <= 4'd0;
+            step  <= step + 3'd1;
+
+            if (step != EXTRA_STEP) begin
+              if (over) begin
+                count_above <= count;
+              end else begin
+                count_below <= count;
+                below_valid <= 1'b1;
+              end
+            end
+
+            if (step < 3'd3) begin
+              band <= band_kept | (bit_mask >> 1);
+            end else if (step == 3'd3) begin
+              // Band 0 is never counted by the bit steps, so with k = 0 the extra step
+              // counts band 0 and band 1 keeps its count from the bit 0 step.
+              band_low <= band_kept;
+              if (band_kept == 4'd15) band <= 4'd15;
+              else if (!over || below_valid) band <= band_kept + 4'd1;
+              else band <= 4'd0;
+            end else begin
+              if (band_low == 4'd15) begin
+                band <= 4'd15;
+              end else if (!below_valid) begin
+                band <= (distance(count, target) <= distance(count_above, target)) ? 4'd0 : 4'd1;
+              end else begin
+                band <= (distance(count_below, target) <= distance(count, target)) ? band_low : band;
+              end
+              state       <= TRACK;
+              loop_closed <= 1'b1;
+              window      <= 1'b1;
+              last_hit    <= 1'b0;
+              low_windows <= 4'd0;
+            end
+          end
+        end
+
+        // windows of eight periods every nine
+        TRACK: begin
+          window <= timer != (WINDOW_LAST - 4'd1);
+          if (timer != WINDOW_LAST) begin
+            timer <= timer + 4'd1;
+          end else begin
+            timer    <= 4'd0;
+            last_hit <= hit;
+            lock     <= lock_next;
+            if (lock_next) begin
+              low_windows <= 4'd0;
+            end else if (low_windows == LOW_WINDOWS_MAX - 4'd1) begin
+              state       <= PRECHARGE;
+              timer       <= 4'd0;
+              loop_closed <= 1'b0;
+              window      <= 1'b0;
+            end else begin
+              low_windows <= low_windows + 4'd1;
+            end
+          end
+        end
+
+        default: begin
+          state       <= IDLE;
+          loop_closed <= 1'b0;
+          lock        <= 1'b0;
+          window      <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  // LOOP CONTROLS
+  assign hold      = !loop_closed;
+  assign pfd_en    = loop_closed;
+  assign div_rst_n = loop_closed;
+
+endmodule

@@ -1,0 +1,538 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shale_lock.measure import (MeasureError, band_overlap, crossings, first_crossing,
+                                lock_time, mean_period, peak_to_peak, phase_offset,
+                                read_columns, window_mean)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+EDGE = 1e-9
+
+
+# WAVEFORM HELPERS
+
+def clock_points(rises, high_time, edge=EDGE, vdd=VDD):
+    """Corner points of a clock whose 50% rising crossings are at rises."""
+    points = [(rises[0] - edge, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                   (rise + high_time - edge / 2, vdd), (rise + high_time + edge / 2, 0.0)]
+    return points
+
+
+def sample(points, grid):
+    times, values = zip(*points)
+    return np.interp(grid, times, values)
+
+
+def common_grid(*point_lists, start, stop):
+    """Every corner of every signal, so linear interpolation between rows is exact."""
+    times = [start, stop] + [time for points in point_lists for time, _ in points]
+
+    # Round to 1 fs so corners computed two ways do not print as one time twice
+    grid = np.unique(np.round(np.array(times), 15))
+    return grid[(grid >= start) & (grid <= stop)]
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<16}" for name in names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value: .15e}" for value in row) + "\n")
+
+
+def regular_clock(period, count, first_rise=10e-9, high_fraction=0.5):
+    rises = first_rise + period * np.arange(count)
+    return clock_points(list(rises), period * high_fraction)
+
+
+# READ_COLUMNS
+
+def test_read_columns_returns_asked_columns():
+    columns = read_columns(CASES / "measure_good.txt", ["fb", "ref"])
+    assert set(columns) == {"time", "fb", "ref"}
+    np.testing.assert_allclose(columns["time"], [0, 1e-9, 2e-9])
+    np.testing.assert_allclose(columns["ref"], [0, 0.6, 1.2])
+    np.testing.assert_allclose(columns["fb"], [0, 0.1, 0.6])
+
+
+def test_read_columns_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_wrdata(tmp_path / "wave.txt", {"time": time, "en": time * 1e6, "lock": -time})
+    columns = read_columns(tmp_path / "wave.txt", ["lock"])
+    np.testing.assert_allclose(columns["lock"], -time)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("measure_missing.txt", "no such file"),
+    ("measure_empty.txt", "empty"),
+    ("measure_header_only.txt", "at least 2"),
+    ("measure_truncated.txt", "fields"),
+    ("measure_garbled.txt", "not a number"),
+    ("measure_time_backwards.txt", "does not increase"),
+])
+def test_read_columns_rejects_bad_files(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_columns(CASES / name, ["ref", "fb"])
+
+
+def test_read_columns_rejects_missing_name():
+    with pytest.raises(MeasureError, match="no column clk"):
+        read_columns(CASES / "measure_good.txt", ["ref", "clk"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ref fb\n0 1\n1 2\n", "start with time"),
+    ("time ref\n0 0\n", "at least 2"),
+    ("time ref\n0 0\n1e-9 nan\n", "non-finite"),
+    ("time ref ref\n0 0 0\n1e-9 1 1\n", "repeated"),
+    ("time ref\n0 0\n0 1\n", "does not increase"),
+    ("time ref\n0 0\n1e-9 1 2\n", "fields"),
+])
+def test_read_columns_rejects_bad_text(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_columns(path, ["ref"])
+
+
+def test_read_columns_rejects_binary(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_bytes(b"time ref\n\x00\xff\xfe\x80\n")
+    with pytest.raises(MeasureError):
+        read_columns(path, ["ref"])
+
+
+# CROSSINGS
+
+def test_crossings_finds_each_edge_once():
+    points = clock_points([10e-9, 30e-9], 5e-9)
+    grid = common_grid(points, start=0, stop=50e-9)
+    v = sample(points, grid)
+    np.testing.assert_allclose(crossings(grid, v, VDD / 2, "rise"), [10e-9, 30e-9], atol=1e-15)
+    np.testing.assert_allclose(crossings(grid, v, VDD / 2, "fall"), [15e-9, 35e-9], atol=1e-15)
+
+
+def test_crossings_interpolates_at_level():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 0.0])
+    np.testing.assert_allclose(crossings(t, v, 0.25, "rise"), [0.25e-9])
+    np.testing.assert_allclose(crossings(t, v, 0.25, "fall"), [1.75e-9])
+
+
+def test_crossings_sample_on_level_counts_once():
+    t = np.arange(5) * 1e-9
+    v = np.array([0.0, 0.6, 0.6, 1.2, 0.0])
+    np.testing.assert_allclose(crossings(t, v, 0.6, "rise"), [1e-9])
+    np.testing.assert_allclose(crossings(t, v, 0.6, "fall"), [3.5e-9])
+
+
+def test_crossings_rejects_unknown_edge():
+    with pytest.raises(MeasureError):
+        crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_first_crossing_raises_without_edge():
+    with pytest.raises(MeasureError):
+        first_crossing([0, 1, 2], [0, 0.1, 0.2], 0.6, "rise")
+
+
+# PERIOD
+
+def test_mean_period_of_known_clock():
+    points = regular_clock(6.25e-9, 40)
+    grid = common_grid(points, start=0, stop=300e-9)
+    period = mean_period(grid, sample(points, grid), VDD / 2, 0, 300e-9)
+    assert period == pytest.approx(6.25e-9, rel=1e-9)
+
+
+def test_mean_period_ignores_duty_cycle():
+    points = regular_clock(10e-9, 20, high_fraction=0.2)
+    grid = common_grid(points, start=0, stop=250e-9)
+    assert mean_period(grid, sample(points, grid), VDD / 2, 0, 250e-9) == pytest.approx(10e-9)
+
+
+def test_mean_period_uses_window_only():
+    rises = list(10e-9 + 10e-9 * np.arange(10)) + list(105e-9 + 5e-9 * np.arange(20))
+    points = clock_points(rises, 2e-9)
+    grid = common_grid(points, start=0, stop=220e-9)
+    v = sample(points, grid)
+    assert mean_period(grid, v, VDD / 2, 0, 95e-9) == pytest.approx(10e-9)
+    assert mean_period(grid, v, VDD / 2, 104e-9, 220e-9) == pytest.approx(5e-9)
+
+
+def test_mean_period_needs_three_edges():
+    points = regular_clock(10e-9, 10)
+    grid = common_grid(points, start=0, stop=120e-9)
+    with pytest.raises(MeasureError, match="at least 3"):
+        mean_period(grid, sample(points, grid), VDD / 2, 5e-9, 25e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="crossings has no hysteresis, so a glitch through "
+                   "the level on a slow edge counts as an extra edge")
+def test_mean_period_with_glitch_on_edge():
+    points = regular_clock(10e-9, 10, high_fraction=0.5)
+    times, values = zip(*points)
+    t = np.array(times)
+    v = np.array(values)
+    glitch_time = 30e-9 + 1e-12
+    t = np.append(t, [glitch_time, glitch_time + 1e-12, glitch_time + 2e-12])
+    v = np.append(v, [0.62, 0.55, 0.63])
+    order = np.argsort(t)
+    assert mean_period(t[order], v[order], VDD / 2, 0, 105e-9) == pytest.approx(10e-9)
+
+
+# PHASE OFFSET
+
+def ref_and_fb(delays, period=100e-9, count=12):
+    ref_rises = 50e-9 + period * np.arange(count)
+    fb_rises = ref_rises + np.resize(delays, count)
+    ref = clock_points(list(ref_rises), period / 2)
+    fb = clock_points(list(fb_rises), period / 2)
+    grid = common_grid(ref, fb, start=0, stop=50e-9 + period * (count + 1))
+    return grid, sample(ref, grid), sample(fb, grid)
+
+
+@pytest.mark.parametrize("delay", [300e-12, -200e-12, 30e-9])
+def test_phase_offset_sign_and_size(delay):
+    grid, ref, fb = ref_and_fb([delay])
+    offset = phase_offset(grid, ref, fb, VDD / 2, 0, grid[-1])
+    assert offset == pytest.approx(delay, abs=1e-15)
+
+
+def test_phase_offset_pairs_nearest_edge():
+    grid, ref, fb = ref_and_fb([70e-9])
+    offset = phase_offset(grid, ref, fb, VDD / 2, 100e-9, 1000e-9)
+    assert offset == pytest.approx(-30e-9, abs=1e-15)
+
+
+def test_phase_offset_swapped_inputs_change_sign():
+    grid, ref, fb = ref_and_fb([250e-12])
+    assert phase_offset(grid, fb, ref, VDD / 2, 0, grid[-1]) == pytest.approx(-250e-12, abs=1e-15)
+
+
+def test_phase_offset_averages_in_window():
+    grid, ref, fb = ref_and_fb([100e-12, 300e-12], count=12)
+    assert phase_offset(grid, ref, fb, VDD / 2, 0, grid[-1]) == pytest.approx(200e-12, abs=1e-15)
+    start = 50e-9 + 6 * 100e-9 - 10e-9
+    one_edge = phase_offset(grid, ref, fb, VDD / 2, start, start + 20e-9)
+    assert one_edge == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_phase_offset_without_fb_edges_raises():
+    grid, ref, _ = ref_and_fb([0.0])
+    with pytest.raises(MeasureError, match="no edge pairs"):
+        phase_offset(grid, ref, np.zeros_like(ref), VDD / 2, 0, grid[-1])
+
+
+def test_phase_offset_without_ref_edges_raises():
+    grid, _, fb = ref_and_fb([0.0])
+    with pytest.raises(MeasureError, match="no edge pairs"):
+        phase_offset(grid, np.full_like(fb, VDD), fb, VDD / 2, 0, grid[-1])
+
+
+# LOCK TIME
+
+def logic_points(changes, stop, edge=EDGE, vdd=VDD):
+    """A logic level that starts low and toggles at each 50% time in changes."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for change in changes:
+        points += [(change - edge / 2, level), (change + edge / 2, vdd - level)]
+        level = vdd - level
+    points.append((stop, level))
+    return points
+
+
+def lock_trace(en_changes, lock_changes, stop=16e-6):
+    en = logic_points(en_changes, stop)
+    lock = logic_points(lock_changes, stop)
+    grid = common_grid(en, lock, start=0, stop=stop)
+    return grid, sample(en, grid), sample(lock, grid)
+
+
+def test_lock_time_from_en_to_last_lock_rise():
+    t, en, lock = lock_trace([0.5e-6], [9e-6, 9.5e-6, 11e-6])
+    assert lock_time(t, en, lock, VDD / 2) == pytest.approx(10.5e-6, abs=1e-15)
+
+
+def test_lock_time_from_first_en_rise():
+    t, en, lock = lock_trace([0.5e-6, 1e-6, 2e-6], [12e-6])
+    assert lock_time(t, en, lock, VDD / 2) == pytest.approx(11.5e-6, abs=1e-15)
+
+
+def test_lock_time_is_none_when_lock_ends_low():
+    t, en, lock = lock_trace([0.5e-6], [9e-6, 12e-6])
+    assert lock_time(t, en, lock, VDD / 2) is None
+
+
+def test_lock_time_raises_without_en():
+    t, _, lock = lock_trace([0.5e-6], [9e-6])
+    with pytest.raises(MeasureError):
+        lock_time(t, np.zeros_like(t), lock, VDD / 2)
+
+
+def test_lock_time_raises_when_lock_never_rose():
+    t, en, _ = lock_trace([0.5e-6], [])
+    with pytest.raises(MeasureError):
+        lock_time(t, en, np.full_like(t, VDD), VDD / 2)
+
+
+# WINDOW STATISTICS
+
+def test_window_mean_weights_by_time():
+    t = np.concatenate((np.linspace(0, 0.5e-6, 200), [0.5e-6 + 1e-12, 1e-6]))
+    v = np.concatenate((np.zeros(200), [1.0, 1.0]))
+    assert window_mean(t, v, 0, 1e-6) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_window_mean_and_peak_to_peak_of_triangle():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.array([0.6, 0.602, 0.6, 0.598] * 2 + [0.6, 0.602, 0.6])
+    assert window_mean(t, v, 0, 0.8e-6) == pytest.approx(0.6, abs=1e-12)
+    assert peak_to_peak(t, v, 0, 0.8e-6) == pytest.approx(4e-3, abs=1e-12)
+    assert peak_to_peak(t, v, 0.1e-6, 0.3e-6) == pytest.approx(4e-3, abs=1e-12)
+    assert peak_to_peak(t, v, 0.12e-6, 0.18e-6) == pytest.approx(1.2e-3, abs=1e-12)
+
+
+def test_window_outside_trace_raises():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        window_mean(t, np.ones_like(t), -0.1e-6, 0.5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        peak_to_peak(t, np.ones_like(t), 0.5e-6, 1.1e-6)
+    with pytest.raises(MeasureError, match="empty"):
+        window_mean(t, np.ones_like(t), 0.5e-6, 0.5e-6)
+
+
+# BAND OVERLAP
+
+def bands_with_overlaps(overlaps, span=25.0):
+    """16 bands of unequal spans whose adjacent overlaps are the given fractions."""
+    spans = span + np.arange(16) % 3
+    f_low = [60.0]
+    f_high = [60.0 + spans[0]]
+    for k in range(15):
+        narrower = min(spans[k], spans[k + 1])
+        f_low.append(f_high[k] - overlaps[k] * narrower)
+        f_high.append(f_low[-1] + spans[k + 1])
+    return np.array(f_low), np.array(f_high)
+
+
+@pytest.mark.parametrize("worst", [0, 14, 7])
+def test_band_overlap_finds_worst_pair(worst):
+    overlaps = np.full(15, 0.5)
+    overlaps[worst] = 0.2
+    f_low, f_high = bands_with_overlaps(overlaps)
+    assert band_overlap(f_low, f_high) == pytest.approx(0.2, abs=1e-12)
+
+
+def test_band_overlap_uses_narrower_span():
+    f_low = 60.0 + 10.0 * np.arange(16)
+    f_high = f_low + 20.0
+    f_high[0] = f_low[0] + 40.0
+    assert band_overlap(f_low, f_high) == pytest.approx(0.5, abs=1e-12)
+    f_high[0] = f_low[0] + 12.0
+    assert band_overlap(f_low, f_high) == pytest.approx(2.0 / 12.0, abs=1e-12)
+
+
+def test_band_overlap_negative_for_gap():
+    f_low = 60.0 + 30.0 * np.arange(16)
+    f_high = f_low + 20.0
+    assert band_overlap(f_low, f_high) == pytest.approx(-0.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad_band", [0, 15])
+@pytest.mark.parametrize("span", [0.0, -5.0])
+def test_band_overlap_rejects_empty_band(bad_band, span):
+    f_low = 60.0 + 10.0 * np.arange(16)
+    f_high = f_low + 20.0
+    f_high[bad_band] = f_low[bad_band] + span
+    with pytest.raises(MeasureError, match="span"):
+        band_overlap(f_low, f_high)
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_band_overlap_rejects_wrong_length(count):
+    f_low = 60.0 + 10.0 * np.arange(count)
+    with pytest.raises(MeasureError, match="16 bands"):
+        band_overlap(f_low, f_low + 20.0)
+
+
+# POST SCRIPTS
+
+def run_post(script, run_dir, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
+    result = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+EN_RISE = 0.5e-6
+WINDOW_STOP = EN_RISE + 15e-6
+WINDOW_START = WINDOW_STOP - 800e-9
+LOCKED_PERIOD = 6.25e-9 * 1.0005
+
+
+def clk_rises(start, stop):
+    """6 ns outside the measured window and 0.05% slow inside it."""
+    rises = list(np.arange(start, WINDOW_START, 6e-9))
+    time = rises[-1] + 6e-9
+    while time < WINDOW_STOP + LOCKED_PERIOD:
+        rises.append(time)
+        time += LOCKED_PERIOD
+    return rises + list(np.arange(time, stop, 6e-9))
+
+
+def write_lock_run(run_dir, lock_changes=(9e-6, 9.5e-6, 11e-6)):
+    stop = 15.6e-6
+    en = logic_points([EN_RISE], stop)
+    lock = logic_points(list(lock_changes), stop)
+    grid = common_grid(en, lock, start=0, stop=stop)
+    write_wrdata(run_dir / "pll_lock_slow.txt",
+                 {"time": grid, "en": sample(en, grid), "lock": sample(lock, grid)})
+
+    # The window holds 8 reference periods with fb 150 ps late, and other values around them
+    start = 14.6e-6
+    ref_rises = list(start + 30e-9 + 100e-9 * np.arange(10))
+    fb_rises = [rise + (150e-12 if WINDOW_START < rise < WINDOW_STOP else 2e-9)
+                for rise in ref_rises]
+    ref = clock_points(ref_rises, 50e-9)
+    fb = clock_points(fb_rises, 20e-9)
+    clk = clock_points(clk_rises(start + 2e-9, stop - 5e-9), 3e-9)
+    triangle = [(WINDOW_START + 25e-9 * k, 0.6 + 2e-3 * [0, 1, 0, -1][k % 4]) for k in range(33)]
+    vctrl = [(start, 0.7), (WINDOW_START - 20e-9, 0.7)] + triangle + \
+            [(WINDOW_STOP + 20e-9, 0.5), (stop, 0.5)]
+    idd = [(start, 800e-6), (WINDOW_START - 20e-9, 800e-6), (WINDOW_START - 10e-9, 400e-6),
+           (WINDOW_STOP + 10e-9, 400e-6), (WINDOW_STOP + 20e-9, 900e-6), (stop, 900e-6)]
+    grid = common_grid(ref, fb, clk, vctrl, idd, start=start, stop=stop)
+    write_wrdata(run_dir / "pll_lock_window.txt", {
+        "time": grid, "ref": sample(ref, grid), "fb": sample(fb, grid),
+        "clk": sample(clk, grid), "vctrl": sample(vctrl, grid), "idd": sample(idd, grid)})
+
+
+def test_lock_post_figures(tmp_path):
+    write_lock_run(tmp_path)
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["lock_time_us"] == pytest.approx(10.5, abs=1e-6)
+    assert figures["vctrl_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["spo_ps"] == pytest.approx(150, abs=0.1)
+    assert figures["idd_transistors_ua"] == pytest.approx(400, abs=1e-3)
+    assert figures["idd_logic_estimate_ua"] == 105
+    assert figures["idd_ua"] == pytest.approx(505, abs=1e-3)
+    assert "estimate" in result.stdout
+
+
+def test_lock_post_gives_no_lock_time_when_unlocked(tmp_path):
+    write_lock_run(tmp_path, lock_changes=(9e-6, 12e-6))
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "lock_time_us" not in figures
+    assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_lock_post_takes_levels_from_supply(tmp_path):
+    write_lock_run(tmp_path)
+    result, figures = run_post("pll_lock_post.py", tmp_path, vdd="3.0")
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def spoil(path, how):
+    """Remove, empty, cut short or garble a written wrdata file."""
+    if how == "missing":
+        path.unlink()
+    elif how == "empty":
+        path.write_text("")
+    elif how == "truncated":
+        path.write_text(path.read_text()[:-30])
+    else:
+        lines = path.read_text().splitlines(keepends=True)
+        middle = len(lines) // 2
+        lines[middle] = lines[middle].replace("e-0", "e-O", 1)
+        path.write_text("".join(lines))
+
+
+@pytest.mark.parametrize("name", ["pll_lock_slow.txt", "pll_lock_window.txt"])
+@pytest.mark.parametrize("how", ["missing", "empty", "truncated", "garbled"])
+def test_lock_post_fails_on_bad_file(tmp_path, name, how):
+    write_lock_run(tmp_path)
+    spoil(tmp_path / name, how)
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "pll_lock_post" in result.stderr
+
+
+def test_lock_post_fails_on_short_window(tmp_path):
+    write_lock_run(tmp_path)
+    columns = read_columns(tmp_path / "pll_lock_window.txt", ["ref", "fb", "clk", "vctrl", "idd"])
+    keep = columns["time"] > WINDOW_START + 100e-9
+    write_wrdata(tmp_path / "pll_lock_window.txt", {name: values[keep]
+                                                    for name, values in columns.items()})
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_lock_post_fails_without_environment(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "benches/pll_lock_post.py"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def write_locked_run(run_dir, delay=-120e-12, length=3e-6):
+    ref_rises = list(50e-9 + 100e-9 * np.arange(int(round(length / 100e-9))))
+    fb_rises = [rise + (delay if rise > length - 900e-9 else 1e-9) for rise in ref_rises]
+    ref = clock_points(ref_rises, 50e-9)
+    fb = clock_points(fb_rises, 20e-9)
+    vctrl = [(0.0, 0.9), (length - 820e-9, 0.9), (length - 810e-9, 0.55), (length, 0.55)]
+    grid = common_grid(ref, fb, vctrl, start=0, stop=length)
+    write_wrdata(run_dir / "pll_locked_window.txt", {
+        "time": grid, "ref": sample(ref, grid), "fb": sample(fb, grid),
+        "vctrl": sample(vctrl, grid)})
+
+
+def test_locked_post_figures(tmp_path):
+    write_locked_run(tmp_path)
+    result, figures = run_post("pll_locked_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["spo_ps"] == pytest.approx(120, abs=0.1)
+    assert figures["vctrl_v"] == pytest.approx(0.55, abs=1e-9)
+
+
+def test_locked_post_fails_on_short_file(tmp_path):
+    write_locked_run(tmp_path, length=0.7e-6)
+    result, figures = run_post("pll_locked_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("how", ["missing", "empty", "truncated", "garbled"])
+def test_locked_post_fails_on_bad_file(tmp_path, how):
+    write_locked_run(tmp_path)
+    spoil(tmp_path / "pll_locked_window.txt", how)
+    result, figures = run_post("pll_locked_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "pll_locked_post" in result.stderr
