@@ -2,8 +2,10 @@ Shale-lock loop from the locked band and vctrl, N = 16
 * The calibration logic is left out: its outputs are held at the values it
 * leaves at lock and reach the blocks through kit buffers, as in the macro.
 .csparam vddc = {vdd}
-.param band_code = 6
-.param vctrl_start = 0.6
+* Locked band and vctrl at typical, estimated from the vco_bands figures
+* (band 0 at 67 MHz at 0.35 V, 12.5 MHz a step, 31 MHz/V)
+.param band_code = 7
+.param vctrl_start = 0.53
 
 * SUPPLY
 vsup vdd 0 {vdd}
@@ -67,7 +69,7 @@ set num_threads=1
 * the kit's transistor models make each Newton step slow.
 option reltol=1e-3 vntol=1e-4 abstol=1e-10
 save v(refsq) v(fb) v(vctrl)
-tran 1n 2u
+tran 1n 3u
 let ref = v(refsq)
 let fb = v(fb)
 let vctrl = v(vctrl)

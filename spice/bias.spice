@@ -1,2 +1,28 @@
 .subckt bias ibias en vco_floor vco_unit icp_up icp_dn iamp vdd vss
+
+* ENABLE
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic only, smallest devices
+xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* INPUT DIODE
+* The switch opens the 10 uA path when en is low, and the diode gate is then
+* grounded, so every NMOS output is off rather than floating.
+xinsw ibias en ndiode vss sg13_lv_nmos w=2u l=0.13u ; about 20 mV drop at 10 uA
+xindiode ndiode ndiode vss vss sg13_lv_nmos w=10u l=2u ng=10 ; 1 uA a 1 um finger, vgs 0.32 V and gm/ID 15, nmos_gmid.csv
+xinoff ndiode enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
+
+* NMOS OUTPUTS
+xicpup icp_up ndiode vss vss sg13_lv_nmos w=1u l=2u ng=1 ; one finger, sinks 1 uA from the pump diode
+xpref pdiode ndiode vss vss sg13_lv_nmos w=4u l=2u ng=4 ; four fingers, 4 uA into the PMOS diode
+
+* PMOS DIODE
+xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ; 1 uA a finger, vsg 0.55 V and gm/ID 8.7, pmos_gmid.csv
+xpoff pdiode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static pull, smallest device
+
+* PMOS OUTPUTS
+* vco_floor and vco_unit source current into NMOS diodes inside vco_core.
+xicpdn icp_dn pdiode vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; sources 1 uA
+xiamp iamp pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ; sources 4 uA
+xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=1.9u l=2u ng=2 ; sources 1.9 uA, the DAC unit
+xfloor vco_floor pdiode vdd vdd sg13_lv_pmos w=4.2u l=2u ng=4 ; sources 4.2 uA, the floor reference
 .ends

@@ -1,0 +1,83 @@
+# Shale-lock
+
+Shale-lock is a charge-pump PLL macro for IHP SG13G2 at 1.2 V. It multiplies a
+10 MHz reference by N = 8 to 20 and drives 80 to 200 MHz into 200 fF. At every
+enable a 4-bit search in logic picks the VCO band, so nothing is trimmed or
+stored, and the loop then locks within 15 us. Every device is sg13_lv, and the
+circuit is hand-written SPICE with the calibration logic in SystemVerilog,
+which runs inside the ngspice transient through d_cosim and Verilator.
+
+```
+                 +------------+       +-------------+ vctrl  +------------------------+    +------------+
+ref -- 50 ohm -->| ref_buffer |-> pfd ->| charge_pump |--+---->| vco_core               |--->| out_buffer |--> clk_out
+                 +------------+   ^   +-------------+  |     | V-to-I, band DAC, ring |    +------------+
+                       |          |     ^   ^ dump     |     +------------------------+       |      |
+                       |          |     | pump_amp  loop_filter          ^ band[3:0]         |      |
+                       |          |     |           hold_switch          |                   |      |
+                       |          +---- divider <--------------------------------------------+      |
+                       |                   ^ n_div, div_rst_n            |                          |
+                       +-----------> calib (SystemVerilog in d_cosim) <-------- vco clock ----------+
+en, n[4:0] ------------------------> calib --> band[3:0], hold, pfd_en, lock
+ibias (10 uA) --> bias --> VCO floor and DAC unit, pump units, amplifier bias
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands set up a fresh machine and run the design. The first builds the
+logic library and runs the main bench at typical, the second runs the tests.
+
+```
+make && signoff sim signoff/shale_lock.toml pll_lock --corner tt
+make && python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
+```
+
+`signoff` is a required tool. It runs every bench at every corner and judges
+each figure against the specification's limits (`signoff run
+signoff/shale_lock.toml`). Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list
+(`signoff/pending`), which `.ci/run` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One block a file, the top netlist `shale_lock.spice` and the logic's co-simulation wrapper `calib.spice` |
+| rtl/ | `calib.sv` and its d_cosim wrapper |
+| benches/ | ngspice decks and their post scripts |
+| shale_lock/ | Measurement code and the sizing script with its generated tables |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests and their inputs |
+| doc/ | Design review table and design notes |
+
+## Skipped and not yet built
+
+The specification is not yet built in full. Every part and row that is
+missing stands in `signoff/pending`, which `.ci/run` prints. In short:
+
+- The real-number model, its two benches, the logic bench, the reset test and
+  the OpenROAD flow of the logic are not built, so their rows have no figure.
+- The VCO core is not drawn, so nothing is extracted, and the band rows
+  judge the schematic. signoff/vco_core.limits.toml is copied from the locked
+  limits but no configuration includes it yet.
+- The datasheet and the four planted faults are not built.
+- The supply current row adds the plan's 105 uA estimate for the logic,
+  because the logic runs in d_cosim and draws no current there. The flow's
+  power report will replace it.
+- The crossings outside CI (ss at 85 C, ff at 1.08 V and 85 C, ff at -40 C,
+  typical transistors with wcs and bcs passives) have not been run.
+- No own script measures the kit's rules LU.b and the wide-metal spacing.
+  signoff's DRC runs the kit's KLayout deck, which holds both rules, and the
+  project keeps no second copy of a check that signoff makes.
+
+## CPU time
+
+The whole macro holds 730 kit MOS devices, and ngspice spends about 8 ms in
+each Newton iteration evaluating their PSP models. The whole-loop decks
+therefore set reltol = 1e-3 for their own runs (see
+doc/failures/pll_lock_cpu_time.md).
+
+CPU_TABLE
