@@ -20,9 +20,12 @@ ibias bsup ibias 10u
 ribias bsup ibias 5meg
 
 * LOGIC LEVELS THROUGH KIT BUFFERS
-* The loop closes 0.5 ns after the second reference edge, as the logic does.
-ven en_src 0 {vdd}
-vclose close_src 0 pwl(0 0 110.5n 0 110.52n {vdd})
+* en rises after the operating point, because a ring enabled at t = 0 starts
+* from its balanced DC point and never oscillates. The pump's gate lines need
+* about 0.4 us to settle from off, so the loop closes 0.5 ns after the sixth
+* reference edge, as the logic closes it.
+ven en_src 0 pwl(0 0 20n 0 21n {vdd})
+vclose close_src 0 pwl(0 0 510.5n 0 510.52n {vdd})
 vn0 n0_src 0 0
 vn1 n1_src 0 0
 vn2 n2_src 0 0

@@ -130,9 +130,9 @@ Three more cases were found by reading the plan and the specification.
      - serious
      - In tracking, calibration restarts at the precharge whenever lock has
        been low for 8 consecutive windows, whether or not it rose before.
-     - ``tests/test_calib_cosim.py`` (restart after 8 windows without lock);
-       a logic_bench case with a VCO frequency shift after lock
-       (*not yet run*)
+     - ``tests/test_calib_cosim.py``, test_lock_lost_after_rising_restarts_precharge
+       (a fake VCO moves by 6 MHz after lock); the same case in the
+       logic_bench (*not yet run*)
    * - S2
      - idd_ua held only the transistor current, so a macro over 0.6 mA with
        its logic could pass the supply row.

@@ -56,7 +56,7 @@ def read_waveforms(path, stop_us):
 
 def run_search(tmp_path, stop_us=8.5, **params):
     values = {"vdd": 1.2, "n_value": 16, "n_high": None, "vco_base": 64e6,
-              "ref_stop": 1, "ref_resume": 2, "en_fall": 1}
+              "ref_stop": 1, "ref_resume": 2, "en_fall": 1, "shift_time": 1, "shift_code": 0}
     values.update(params)
     if values["n_high"] is None:
         values["n_high"] = values["vdd"]
@@ -174,6 +174,24 @@ def test_no_lock_restarts_precharge(library, tmp_path):
     hold_rise = [time for time in rising(waves, "hold") if time > closed]
     assert hold_rise and hold_rise[0] - closed == pytest.approx(8 * 9 * REF_PERIOD_US, abs=1e-3)
 
+    # 8 periods of precharge, then the bit 3 step sets bit 2
+    restart = [time for time in rising(waves, "band2") if time > hold_rise[0]]
+    assert restart and restart[0] - hold_rise[0] == pytest.approx(18 * REF_PERIOD_US, abs=1e-3)
+
+
+def test_lock_lost_after_rising_restarts_precharge(library, tmp_path):
+    # lock rises at band 8, then the VCO moves up by 6 MHz, so every count misses 8N
+    waves = run_search(tmp_path, stop_us=19.3, shift_time=9e-6, shift_code=0.5)
+    closed = loop_close_time(waves)
+    lock_rise = rising(waves, "lock")
+    lock_fall = falling(waves, "lock")
+    assert lock_rise and lock_rise[0] < 9.0
+    assert lock_fall and lock_fall[0] > 9.0
+
+    # eight missed windows at most, plus the window in which the shift falls
+    hold_rise = [time for time in rising(waves, "hold") if time > closed]
+    assert hold_rise, "calibration never restarted after lock was lost"
+    assert lock_fall[0] < hold_rise[0] < 9.0 + 10 * 9 * REF_PERIOD_US
     # 8 periods of precharge, then the bit 3 step sets bit 2
     restart = [time for time in rising(waves, "band2") if time > hold_rise[0]]
     assert restart and restart[0] - hold_rise[0] == pytest.approx(18 * REF_PERIOD_US, abs=1e-3)

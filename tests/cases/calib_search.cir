@@ -1,5 +1,5 @@
 calib_cosim band search with a fake VCO
-.param vdd=1.2 n_value=16 n_high=1.2 vco_base=64e6 ref_stop=1 ref_resume=2 en_fall=1
+.param vdd=1.2 n_value=16 n_high=1.2 vco_base=64e6 ref_stop=1 ref_resume=2 en_fall=1 shift_time=1 shift_code=0
 
 * STIMULI
 vref ref_free 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -14,7 +14,9 @@ vn4 n4 0 {n_high*floor(n_value/16)}
 
 * FAKE VCO
 * vco_base plus 12 MHz a band. With 64 MHz, band 8 gives exactly 160 MHz (8N = 128 at N = 16).
-bcode code 0 v = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)) / {vdd}
+* shift_code moves the frequency by that many bands from shift_time on, as a
+* supply or temperature change after lock would.
+bcode code 0 v = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)) / {vdd} + {shift_code}*u(time - {shift_time})
 aosc code vco_d fake_vco
 .model fake_vco d_osc cntl_array=[0 15] freq_array=[{vco_base} {vco_base + 180e6}] rise_delay=10p fall_delay=10p
 
