@@ -48,16 +48,16 @@ foreach level 0.35 0.6 0.85
   let phase_fu = 1000
   meas ac fu when loop_db=0 fall=1
   meas ac phase_fu find loop_phase at=fu
-  if fu < 0
+  if fu lt 0
     let failed = 1
   end
-  if phase_fu > 999
+  if phase_fu gt 999
     let failed = 1
   end
   let pm = 180 + phase_fu
   let dc_gain = loop_db[0]
   echo "vctrl $level: unity gain at $&fu Hz, margin $&pm deg, dc loop gain $&dc_gain dB"
-  if pm < pm_worst
+  if pm lt pm_worst
     let pm_worst = pm
   end
 end

@@ -3,9 +3,9 @@ Shale-lock loop from the locked band and vctrl, N = 16
 * leaves at lock and reach the blocks through kit buffers, as in the macro.
 .csparam vddc = {vdd}
 * Locked band and vctrl at typical, estimated from the vco_bands figures
-* (band 0 at 67 MHz at 0.35 V, 12.5 MHz a step, 31 MHz/V)
-.param band_code = 7
-.param vctrl_start = 0.53
+* (band 8 at 181 MHz at 0.55 V, 11.5 MHz a step, 83 MHz/V)
+.param band_code = 6
+.param vctrl_start = 0.58
 
 * SUPPLY
 vsup vdd 0 {vdd}
