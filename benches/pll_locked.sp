@@ -22,10 +22,12 @@ ribias bsup ibias 5meg
 * LOGIC LEVELS THROUGH KIT BUFFERS
 * en rises after the operating point, because a ring enabled at t = 0 starts
 * from its balanced DC point and never oscillates. The pump's gate lines need
-* about 0.4 us to settle from off, so the loop closes 0.5 ns after the sixth
-* reference edge, as the logic closes it.
+* about 0.4 us to settle from off, so the loop closes after the sixth
+* reference edge, as the logic closes it. A release within about 0.15 ns
+* before the PFD's clock edge (at 510.6 ns) falls in its flops' recovery
+* window, and a run released there stopped with a step too small.
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
-vclose close_src 0 pwl(0 0 510.5n 0 510.52n {vdd})
+vclose close_src 0 pwl(0 0 511.5n 0 511.52n {vdd})
 vn0 n0_src 0 0
 vn1 n1_src 0 0
 vn2 n2_src 0 0
