@@ -70,9 +70,8 @@ cload clk_out 0 200f
 
 .control
 set num_threads=1
-* Whole-loop runs take a looser tolerance than the block benches, because
-* the kit's transistor models make each Newton step slow.
-option reltol=1e-3 vntol=1e-4 abstol=1e-10
+* This deck keeps the configuration's reltol of 1e-4. At 1e-3 the closed
+* loop stopped with a step too small within 0.2 us of closing.
 save v(refsq) v(fb) v(vctrl)
 tran 1n 3u
 let ref = v(refsq)
