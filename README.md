@@ -23,16 +23,41 @@ ibias (10 uA) --> bias --> VCO floor and DAC unit, pump units, amplifier bias
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with
+estimated wire loads), from one `signoff run signoff/shale_lock.toml` inside
+`.ci/run` on a clean clone of commit bdf1480, started at 05:54 UTC on
+2026-12-24. Nothing is extracted yet and the model is not built. Mismatch
+rows give the range over their fixed-seed samples at typical.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| lock_typical, lock_time_typical, lock, lock_time, vctrl_at_lock, phase_offset, supply_current (pll_lock) | see signoff/pending | not finished | not finished | not finished | not yet measured |
+| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.5 | 59.75 | 75.48 | met |
+| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 278.5 | 204.3 | 289.3 | met |
+| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.720 | 0.753 | 0.687 | met |
+| band_overlap_mismatch (8 samples) | at least 0.25 | 0.652 to 0.723 | | | met |
+| pump_amplifier_stability (cp_amp_loop.phase_margin_deg) | at least 45 deg | 88.2 | 86.7 | 90.6 | met |
+| phase_offset_mismatch (pll_locked.spo_ps, stretch) | at most 300 ps | 131 (no mismatch, corrected deck, signoff sim) | | | samples not run |
+The same vco_bands runs also printed the band step (11.5, 8.5 and 12.5 MHz
+at typical, slow and fast, and 11.5 to 14.3 MHz over the mismatch samples)
+and Kvco near mid-rail (83, 66 and 84 MHz/V). The step exceeds the plan's
+12.6 MHz in five of the eight mismatch samples. That figure is no row of
+the specification, but it eats into the vctrl room at lock that the model
+rows will judge.
+
+The rows of the model, the logic bench, the reset test and the logic flow
+have no bench yet and stand in `signoff/pending`.
 
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
-logic library and runs the main bench at typical, the second runs the tests.
+logic library and runs the main bench (pll_lock) at typical, which takes
+over two hours of one core. The second runs the tests, which is also the
+test command that `.ci/run` calls.
 
 ```
-make && signoff sim signoff/shale_lock.toml pll_lock --corner tt
-make && python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
+python3 -m pip install -r requirements.txt && make && signoff sim signoff/shale_lock.toml pll_lock --corner tt
+python3 -m pip install -r requirements.txt && make && python3 -m pytest -q tests
 ```
 
 `signoff` is a required tool. It runs every bench at every corner and judges
@@ -80,4 +105,11 @@ each Newton iteration evaluating their PSP models. The whole-loop decks
 therefore set reltol = 1e-3 for their own runs (see
 doc/failures/pll_lock_cpu_time.md).
 
-CPU_TABLE
+| Run | Tolerance | CPU time |
+|---|---|---|
+| pll_lock, 1.2 us slice (1.0 us after en), tt | reltol 1e-4 | 1231 s |
+| pll_lock, the same slice, tt | reltol 1e-3 (the deck's) | 525 s |
+| pll_lock, whole 15.8 us run, tt, slow and fast | reltol 1e-3 | over 10,200 s each, not finished at 08:54 UTC |
+
+The slice projects to over two hours for the whole run, far beyond the
+20 minute budget of the plan. The circuit was not made coarser.
