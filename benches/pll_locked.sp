@@ -22,7 +22,8 @@ ribias bsup ibias 5meg
 * LOGIC LEVELS THROUGH KIT BUFFERS
 * en rises after the operating point, because a ring enabled at t = 0 starts
 * from its balanced DC point and never oscillates. The pump's gate lines need
-* about 0.4 us to settle from off, so the loop closes after the sixth
+* about 0.4 us to settle from off by estimate (0.9 pF of unit gates from the
+* 1 uA diode), so the loop closes after the sixth
 * reference edge, as the logic closes it. A release within about 0.15 ns
 * before the PFD's clock edge (at 510.6 ns) falls in its flops' recovery
 * window, and a run released there stopped with a step too small.

@@ -37,9 +37,9 @@ xdiv div_clk vss vss vss vss vss vdd fb vdd vss divider
 xlogic logic_buf logic_clk vdd vss sg13g2_buf_1
 
 * PUMP AND AMPLIFIER DIODES ON THE BIAS OUTPUTS
-xupdiode icp_up icp_up vdd vdd sg13_lv_pmos w=1u l=2u ; one pump unit
-xdndiode icp_dn icp_dn vss vss sg13_lv_nmos w=1u l=2u ; one pump unit
-xampdiode iamp iamp vss vss sg13_lv_nmos w=4u l=2u ; amplifier tail reference
+xupdiode icp_up icp_up vdd vdd sg13_lv_pmos w=2u l=2u ; the pump's UP diode
+xdndiode icp_dn icp_dn vss vss sg13_lv_nmos w=1u l=2u ; the pump's DN diode
+xampdiode iamp iamp vss vss sg13_lv_nmos w=2u l=1u ; the pump amplifier's bias diode
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * bias sources 4.2 uA into vco_floor, and the floor copies it 10:4.
 xfdiode vco_floor vco_floor vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 1 uA/um, vgs 0.30 V, nmos_gmid.csv
 xfoff vco_floor enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
-xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 10.5 uA, about 60 MHz with vctrl at 0 V
+xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 10.5 uA, 65 MHz with vctrl at 0 V at tt (vco_bands)
 
 * V-TO-I
 * The rppd degeneration sets most of the gain and keeps it close to linear.
@@ -16,7 +16,7 @@ xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 10.5 uA, about 60 M
 * on the slow corner. The gate is the only load on vctrl.
 xvsw sum en vi vss sg13_lv_nmos w=2u l=0.13u ; series switch, off with en low
 xvi vi vctrl vdeg vss sg13_lv_nmos w=4u l=1u ; 0.2 to 3 uA/um, gm/ID 12 to 18, nmos_gmid.csv
-xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, about 70 MHz/V at mid-rail
+xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, 83 MHz/V at mid-rail at tt (vco_bands)
 
 * BAND DAC
 * bias sources 1.9 uA into vco_unit. Each unit copies it 1:1 and is about
@@ -90,8 +90,9 @@ xns5 ns5 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 xc5 r5 vss cap_cmim w=2.5u l=2.5u
 
 * STOP STATE
-* With en low the starving devices are off and these pulls park the ring in
-* a legal state, so no node floats and vco_out stays high.
+* With en low the starving devices are off and these pulls hold every node
+* at a rail, so none floats and vco_out stays high. An odd ring has no
+* consistent static state, so r4 and r5 are both held low.
 xstop1 r1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; smallest device, under 1 fF on the node
 xstop2 r2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; same size on every node
 xstop3 r3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -45,6 +45,11 @@ and Kvco near mid-rail (83, 66 and 84 MHz/V). The step exceeds the plan's
 the specification, but it eats into the vctrl room at lock that the model
 rows will judge.
 
+After that run the vco_bands deck's stand-in diodes on the pump and
+amplifier bias outputs were resized to match the real pump and amplifier
+diodes. The band figures above come from the earlier sizes and were not
+rerun.
+
 The rows of the model, the logic bench, the reset test and the logic flow
 have no bench yet and stand in `signoff/pending`.
 
