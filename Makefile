@@ -7,7 +7,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 
-.PHONY: all lint clean
+.PHONY: all lint clean pll_lock_tt pll_lock_corners pll_locked_samples
 
 all: $(COSIM_LIB)
 
@@ -35,6 +35,22 @@ lint:
 	mkdir -p build/calib_test
 	TMPDIR=/tmp yosys -q -l build/calib_test/yosys.log \
 	    -p 'read_slang rtl/calib.sv --top calib; synth -top calib'
+
+# WHOLE-LOOP RUNS BEYOND CI'S TIME
+# Each prints the figures and leaves its log in build/runs; doc/long_runs.md records every result.
+LONG := sweeps/shale_lock_long.toml
+
+pll_lock_tt: $(COSIM_LIB)
+	mkdir -p build/runs
+	signoff sim $(LONG) pll_lock --corner tt 2>&1 | tee build/runs/$@.log
+
+pll_lock_corners: $(COSIM_LIB)
+	mkdir -p build/runs
+	signoff sim $(LONG) pll_lock 2>&1 | tee build/runs/$@.log
+
+pll_locked_samples: $(COSIM_LIB)
+	mkdir -p build/runs
+	signoff sim $(LONG) pll_locked 2>&1 | tee build/runs/$@.log
 
 clean:
 	rm -rf $(COSIM_DIR) build/calib_test

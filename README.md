@@ -56,12 +56,13 @@ have no bench yet and stand in `signoff/pending`.
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
-logic library and runs the main bench (pll_lock) at typical, which takes
-over two hours of one core. The second runs the tests, which is also the
+logic library and runs the main bench (pll_lock) at typical through
+sweeps/shale_lock_long.toml, which takes hours of one core (see CPU time);
+its figures are printed and its log stays in build/runs. The second runs the tests, which is also the
 test command that `.ci/run` calls.
 
 ```
-python3 -m pip install -r requirements.txt && make && signoff sim signoff/shale_lock.toml pll_lock --corner tt
+python3 -m pip install -r requirements.txt && make pll_lock_tt
 python3 -m pip install -r requirements.txt && make && python3 -m pytest -q tests
 ```
 
