@@ -36,10 +36,9 @@ cband3 band3 0 20f
 set num_threads=1
 * Whole-loop runs take a looser tolerance than the block benches, because
 * the kit's transistor models make each Newton step slow. ngspice cuts trtol
-* from 7 to 1 for any circuit with XSPICE devices; xtrtol keeps its default
-* of 7, which ran a 1.2 us slice 1.7 times faster and lengthened the free
-* VCO period in it by 1.5% against reltol 1e-4 (doc/failures/pll_lock_cpu_time.md).
-set xtrtol=7
+* to 1 here, because the circuit holds XSPICE devices. Restoring 7 with
+* xtrtol ran 1.7 times faster but stopped with a step too small as the loop
+* closed (doc/failures/pll_lock_cpu_time.md), so trtol stays at 1.
 option reltol=1e-3 vntol=1e-4 abstol=1e-10
 save v(en) v(lock) v(xdut.refsq) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsup) v(band0) v(band1) v(band2) v(band3)
 tran 1n 15.8u

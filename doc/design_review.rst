@@ -32,7 +32,8 @@ list (``signoff/pending``).
      - serious
      - Band k+1 is counted after bit 0 and the nearer count is kept
        (``rtl/calib.sv``). The band step is held under 12.6 MHz.
-     - ``pll_lock`` row vctrl_at_lock; the model rows vctrl_every_n_low,
+     - ``pll_lock`` row vctrl_at_lock (*not yet run in full*, see
+       doc/long_runs.md); the model rows vctrl_every_n_low,
        vctrl_every_n_high and calibration_draws (*not yet run*)
    * - 3
      - CI could not finish in 30 minutes with a planted fault aimed at a
@@ -79,8 +80,8 @@ list (``signoff/pending``).
      - minor
      - The budget carries 105 uA for the logic. ``pll_lock`` adds it to the
        simulated current as an estimate (see case S2 below).
-     - ``pll_lock`` figure idd_logic_estimate_ua; the flow's power report
-       (*not yet run*)
+     - ``pll_lock`` figure idd_logic_estimate_ua (*not yet run in full*, see
+       doc/long_runs.md); the flow's power report (*not yet run*)
    * - 9
      - After a re-enable vctrl is not at mid-rail when the first count
        starts, because the divider reached C1 only through R. The divider
@@ -89,8 +90,9 @@ list (``signoff/pending``).
      - Two transmission gates reach both capacitors from a 9 kohm divider that
        is on only while hold and en are high, with 8 reference periods of
        precharge.
-     - ``pll_lock`` (first enable); a logic_bench case with en toggled after
-       lock (*not yet run*)
+     - ``pll_lock`` (first enable; *not yet run in full*, see
+       doc/long_runs.md); a logic_bench case with en toggled after lock
+       (*not yet run*)
    * - 10
      - n sampled on one edge with no synchroniser can read 15 to 16 as 31 or
        0 and lock at the wrong frequency with lock high.
@@ -141,7 +143,8 @@ Three more cases were found by reading the plan and the specification.
        current before it prints idd_ua. Until the flow's power report
        exists this is the 105 uA estimate of the plan, printed apart as
        idd_logic_estimate_ua.
-     - ``pll_lock`` row supply_current
+     - ``pll_lock`` row supply_current (*not yet run in full*, see
+       doc/long_runs.md)
    * - S3
      - Band overlap and the low end of coverage are judged on the schematic
        only, so a drawn DAC with a larger step from code 7 to 8 would pass.

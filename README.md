@@ -25,30 +25,34 @@ ibias (10 uA) --> bias --> VCO floor and DAC unit, pump units, amplifier bias
 
 Every figure below comes from the schematic (hand-written netlists with
 estimated wire loads), from one `signoff run signoff/shale_lock.toml` inside
-`.ci/run` on a clean clone of commit bdf1480, started at 05:54 UTC on
-2026-12-24. Nothing is extracted yet and the model is not built. Mismatch
-rows give the range over their fixed-seed samples at typical.
+`.ci/run` on a clean clone of commit 935bf07, started at 14:38 UTC on
+2026-12-24 (wall time 3426 s). The decks and blocks of the band and pump
+rows are unchanged since. Nothing is extracted yet and the model is not
+built. Mismatch rows give the range over their fixed-seed samples at
+typical.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| lock_typical, lock_time_typical, lock, lock_time, vctrl_at_lock, phase_offset, supply_current (pll_lock) | see signoff/pending | not finished | not finished | not finished | not yet measured |
-| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.5 | 59.75 | 75.48 | met |
+| lock_typical, lock_time_typical, lock, lock_time, vctrl_at_lock, phase_offset, supply_current (pll_lock) | see signoff/pending | time-out | time-out | time-out | not measured: CI gives pll_lock 20 minutes (CPU time below) |
+| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.50 | 59.75 | 75.48 | met |
 | band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 278.5 | 204.3 | 289.3 | met |
-| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.720 | 0.753 | 0.687 | met |
-| band_overlap_mismatch (8 samples) | at least 0.25 | 0.652 to 0.723 | | | met |
+| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.719 | 0.754 | 0.687 | met |
+| band_overlap_mismatch (8 samples) | at least 0.25 | 0.650 to 0.722 | | | met |
 | pump_amplifier_stability (cp_amp_loop.phase_margin_deg) | at least 45 deg | 88.2 | 86.7 | 90.6 | met |
-| phase_offset_mismatch (pll_locked.spo_ps, stretch) | at most 300 ps | 131 (no mismatch, corrected deck, signoff sim) | | | samples not run |
+| phase_offset_mismatch (pll_locked.spo_ps, stretch) | at most 300 ps | time-out in CI; 131.17 with no mismatch (signoff sim, doc/long_runs.md) | | | samples not run |
+
 The same vco_bands runs also printed the band step (11.5, 8.5 and 12.5 MHz
-at typical, slow and fast, and 11.5 to 14.3 MHz over the mismatch samples)
-and Kvco near mid-rail (83, 66 and 84 MHz/V). The step exceeds the plan's
+at typical, slow and fast, and 11.6 to 14.3 MHz over the mismatch samples)
+and Kvco near mid-rail (83, 65 and 84 MHz/V). The step exceeds the plan's
 12.6 MHz in five of the eight mismatch samples. That figure is no row of
 the specification, but it eats into the vctrl room at lock that the model
 rows will judge.
 
-After that run the vco_bands deck's stand-in diodes on the pump and
-amplifier bias outputs were resized to match the real pump and amplifier
-diodes. The band figures above come from the earlier sizes and were not
-rerun.
+The whole-loop runs beyond CI's time are recorded in doc/long_runs.md. None
+of pll_lock has finished yet. A run at typical with a looser time step,
+since reverted, went through the band search as planned (94, 183, 139,
+162, 150 and again 162 MHz, the k+1 step last) before it stopped with a
+step too small at 6.39 us.
 
 The rows of the model, the logic bench, the reset test and the logic flow
 have no bench yet and stand in `signoff/pending`.
@@ -108,14 +112,24 @@ missing stands in `signoff/pending`, which `.ci/run` prints. In short:
 
 The whole macro holds 730 kit MOS devices, and ngspice spends about 8 ms in
 each Newton iteration evaluating their PSP models. The whole-loop decks
-therefore set reltol = 1e-3 for their own runs (see
-doc/failures/pll_lock_cpu_time.md).
+therefore set reltol = 1e-3 for their own runs. ngspice also cuts trtol to
+1 in any circuit with XSPICE devices, and restoring 7 made pll_lock stop
+with a step too small, so pll_lock keeps trtol 1 (see
+doc/failures/pll_lock_cpu_time.md, which also gives the slices under every
+setting that was tried).
 
-| Run | Tolerance | CPU time |
+| Run | Settings | CPU time |
 |---|---|---|
-| pll_lock, 1.2 us slice (1.0 us after en), tt | reltol 1e-4 | 1231 s |
-| pll_lock, the same slice, tt | reltol 1e-3 (the deck's) | 525 s |
-| pll_lock, whole 15.8 us run, tt, slow and fast | reltol 1e-3 | over 10,200 s each, not finished at 08:54 UTC |
+| pll_lock, 1.2 us slice (1.0 us after en), tt, session of 05:00 UTC | reltol 1e-4 | 1231 s |
+| pll_lock, the same slice, same session | reltol 1e-3, trtol 1 (the deck's) | 525 s |
+| pll_lock, the same slice, 13:25 UTC, up to seven runs at once | reltol 1e-3, trtol 1 (the deck's) | 533 s |
+| pll_lock, whole 15.8 us run, tt, slow and fast, inside .ci/run of bdf1480 | reltol 1e-3, trtol 1 | over 11,700 s each, not finished when the session ended |
+| pll_lock, whole run, tt, signoff sim at 14:04 UTC | reltol 1e-3, xtrtol 7 | stopped with a step too small at 6.39 us after 3000 s |
 
-The slice projects to over two hours for the whole run, far beyond the
-20 minute budget of the plan. The circuit was not made coarser.
+All runs are of 2026-12-24. The slice projects to about two hours for the
+whole run, and the whole runs went on for longer than that, far beyond the
+20 minute budget of the plan. The circuit was not made coarser. CI
+therefore gives pll_lock and pll_locked the plan's 20 minutes, their rows
+stand in signoff/pending as time-outs, and the make targets pll_lock_tt,
+pll_lock_corners and pll_locked_samples run them in full through
+sweeps/shale_lock_long.toml; doc/long_runs.md records every such run.
