@@ -125,6 +125,7 @@ setting that was tried).
 | pll_lock, the same slice, 13:25 UTC, up to seven runs at once | reltol 1e-3, trtol 1 (the deck's) | 533 s |
 | pll_lock, whole 15.8 us run, tt, slow and fast, inside .ci/run of bdf1480 | reltol 1e-3, trtol 1 | over 11,700 s each, not finished when the session ended |
 | pll_lock, whole run, tt, signoff sim at 14:04 UTC | reltol 1e-3, xtrtol 7 | stopped with a step too small at 6.39 us after 3000 s |
+| pll_locked, 3 us, tt with no mismatch, signoff sim at 14:16 UTC, up to twelve runs at once | reltol 1e-4, trtol 7 (no XSPICE devices) | 3590 s |
 
 All runs are of 2026-12-24. The slice projects to about two hours for the
 whole run, and the whole runs went on for longer than that, far beyond the
