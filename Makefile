@@ -38,19 +38,16 @@ lint:
 
 # WHOLE-LOOP RUNS BEYOND CI'S TIME
 # Each prints the figures and leaves its log in build/runs; doc/long_runs.md records every result.
-LONG := sweeps/shale_lock_long.toml
+LONG_RUN = mkdir -p build/runs && signoff sim sweeps/shale_lock_long.toml $(1) 2>&1 | tee build/runs/$@.log
 
 pll_lock_tt: $(COSIM_LIB)
-	mkdir -p build/runs
-	signoff sim $(LONG) pll_lock --corner tt 2>&1 | tee build/runs/$@.log
+	$(call LONG_RUN,pll_lock --corner tt)
 
 pll_lock_corners: $(COSIM_LIB)
-	mkdir -p build/runs
-	signoff sim $(LONG) pll_lock 2>&1 | tee build/runs/$@.log
+	$(call LONG_RUN,pll_lock)
 
 pll_locked_samples: $(COSIM_LIB)
-	mkdir -p build/runs
-	signoff sim $(LONG) pll_locked 2>&1 | tee build/runs/$@.log
+	$(call LONG_RUN,pll_locked)
 
 clean:
 	rm -rf $(COSIM_DIR) build/calib_test

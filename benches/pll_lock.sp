@@ -37,11 +37,12 @@ set num_threads=1
 * Whole-loop runs take a looser tolerance than the block benches, because
 * the kit's transistor models make each Newton step slow. ngspice cuts trtol
 * to 1 here, because the circuit holds XSPICE devices. Restoring 7 with
-* xtrtol ran 1.7 times faster but stopped with a step too small as the loop
-* closed (doc/failures/pll_lock_cpu_time.md), so trtol stays at 1.
+* xtrtol ran 1.7 times faster but stopped with a step too small at 6.39 us,
+* after the band search (doc/failures/pll_lock_cpu_time.md), so trtol stays at 1.
 option reltol=1e-3 vntol=1e-4 abstol=1e-10
 save v(en) v(lock) v(xdut.refsq) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsup) v(band0) v(band1) v(band2) v(band3)
 tran 1n 15.8u
+* The run's CPU time and step counts, which doc/long_runs.md records
 rusage all
 let ref = v(xdut.refsq)
 let fb = v(xdut.fb)

@@ -130,7 +130,7 @@ setting that was tried).
 All runs are of 2026-12-24. The slice projects to about two hours for the
 whole run, and the whole runs went on for longer than that, far beyond the
 20 minute budget of the plan. The circuit was not made coarser. CI
-therefore gives pll_lock and pll_locked the plan's 20 minutes, their rows
+therefore gives pll_lock the plan's 20 minutes and pll_locked the same, their rows
 stand in signoff/pending as time-outs, and the make targets pll_lock_tt,
 pll_lock_corners and pll_locked_samples run them in full through
 sweeps/shale_lock_long.toml; doc/long_runs.md records every such run.

@@ -17,7 +17,7 @@ XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), and pll_lock
 holds the d_cosim logic and its bridges, so its steps were bounded seven
 times tighter than in the block benches. An option trtol in the deck has
 no effect; `set xtrtol=7` restores the default. Slices of 1.2 us at typical,
-each on one core with up to seven runs at once (runs of 2026-12-24, signoff sim):
+each on one core with up to eight runs at once (runs of 2026-12-24, signoff sim):
 
 | Settings | CPU time | Accepted / rejected steps | Mean VCO period after 1 us |
 |---|---|---|---|
@@ -42,7 +42,7 @@ changed nothing in the slice: itl4 = 40, and a second adc_bridge on the
 VCO output (events cost nothing measurable).
 
 The circuit was not made coarser. The whole run needs far more than 20
-minutes, so CI gives the whole-loop benches the plan's 20 minutes, their
+minutes, so CI gives pll_lock the plan's 20 minutes and pll_locked the same, their
 rows stand in signoff/pending as time-outs, and the make targets
 pll_lock_tt, pll_lock_corners and pll_locked_samples run them in full
 (doc/long_runs.md).
