@@ -18,10 +18,13 @@ vn2 n2 0 0
 vn3 n3 0 0
 vn4 n4 0 {vdd}
 
-* BIAS, 10 uA with 5 Mohm of output resistance from its own supply
+* BIAS, 10 uA from a PMOS mirror on its own supply
+* The mirror gives the source a real output resistance, output capacitance and
+* compliance, so it cannot lift the pin above its supply.
 vbsup bsup 0 {vdd}
-ibias bsup ibias 10u
-ribias bsup ibias 5meg
+iref pref 0 10u
+xrefdiode pref pref bsup bsup sg13_lv_pmos w=20u l=2u ; 0.5 uA/um stays saturated with 0.45 V across it at 1.08 V
+xrefsource ibias pref bsup bsup sg13_lv_pmos w=20u l=2u ; copy of the diode, long for output resistance
 
 * MACRO AND LOADS
 xdut ref en n0 n1 n2 n3 n4 ibias clk_out lock band0 band1 band2 band3 vdd 0 shale_lock
@@ -32,16 +35,35 @@ cband1 band1 0 20f
 cband2 band2 0 20f
 cband3 band3 0 20f
 
+.option klu
+
 .control
 set num_threads=1
-* Whole-loop runs take a looser tolerance than the block benches, because
-* the kit's transistor models make each Newton step slow. ngspice cuts trtol
-* to 1 here, because the circuit holds XSPICE devices. Restoring 7 with
-* xtrtol ran 1.7 times faster but stopped with a step too small at 6.39 us,
-* after the band search (doc/failures/pll_lock_cpu_time.md), so trtol stays at 1.
+
+* TOLERANCES
+* Whole-loop runs take reltol 1e-3, because the kit's transistor models make
+* each Newton step slow. ngspice cuts trtol to 1 in a circuit with XSPICE
+* devices, and xtrtol restores 7. The 100 ps cap on the step keeps the closed
+* loop from stopping with a step too small, as it did without a cap or with
+* 200 ps (doc/failures/pll_lock_cpu_time.md).
+set xtrtol=7
 option reltol=1e-3 vntol=1e-4 abstol=1e-10
 save v(en) v(lock) v(xdut.refsq) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsup) v(band0) v(band1) v(band2) v(band3)
-tran 1n 15.8u
+
+* RUN TO 0.2 US AFTER THE FIGURE WINDOW
+* The window ends 3 us after lock first rises or 15 us after en, whichever
+* comes first. en crosses half supply at 0.2005 us.
+let half = vddc/2
+stop when v(lock) > $&half
+tran 1n 15.41u 0 100p
+let tstop = time[length(time)-1]
+if tstop < 15.4u
+  let tend = tstop + 3.2u
+  delete all
+  stop when time > $&tend
+  resume
+end
+
 * The run's CPU time and step counts, which doc/long_runs.md records
 rusage all
 let ref = v(xdut.refsq)

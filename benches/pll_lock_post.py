@@ -8,8 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from shale_lock import measure  # noqa: E402
 
 TARGET_PERIOD = 6.25e-9
-LOCK_DEADLINE = 15e-6
-WINDOW = 800e-9
+SETTLE = 3e-6  # window end after lock first rises
+DEADLINE = 15e-6  # latest window end after en
+WINDOW = 800e-9  # 8 reference periods
 IDD_LOGIC_ESTIMATE_UA = 105  # calibration logic at 160 MHz, locked, not simulated
 
 
@@ -19,29 +20,31 @@ def figures(run_dir, vdd):
     window = measure.read_columns(run_dir / "pll_lock_window.txt",
                                   ["ref", "fb", "clk", "vctrl", "idd"])
 
-    # Last 8 reference periods before 15 us after enable
-    stop = measure.first_crossing(slow["time"], slow["en"], level, "rise") + LOCK_DEADLINE
+    # 8 reference periods ending 3 us after lock rises or 15 us after en
+    stop = measure.figure_window_end(slow["time"], slow["en"], slow["lock"], level,
+                                     SETTLE, DEADLINE)
     start = stop - WINDOW
     t = window["time"]
+    lock = measure.lock_time(slow["time"], slow["en"], slow["lock"], level, until=stop)
 
     period = measure.mean_period(t, window["clk"], level, start, stop)
+    result = {"period_error_pct": abs(period - TARGET_PERIOD) / TARGET_PERIOD * 100,
+              "window_end_us": stop * 1e6}
+
+    # An open or unlocked loop gives no lock figures, so their rows fail
+    if lock is None:
+        return result
     offset = measure.phase_offset(t, window["ref"], window["fb"], level, start, stop)
     idd_transistors_ua = measure.window_mean(t, window["idd"], start, stop) * 1e6
-    lock = measure.lock_time(slow["time"], slow["en"], slow["lock"], level)
-
-    result = {
-        "period_error_pct": abs(period - TARGET_PERIOD) / TARGET_PERIOD * 100,
+    result.update({
+        "lock_time_us": lock * 1e6,
         "vctrl_v": measure.window_mean(t, window["vctrl"], start, stop),
         "ripple_mv": measure.peak_to_peak(t, window["vctrl"], start, stop) * 1e3,
         "spo_ps": abs(offset) * 1e12,
         "idd_transistors_ua": idd_transistors_ua,
         "idd_logic_estimate_ua": IDD_LOGIC_ESTIMATE_UA,
         "idd_ua": idd_transistors_ua + IDD_LOGIC_ESTIMATE_UA,
-    }
-
-    # No lock time is printed when lock is low at the end, so the row fails
-    if lock is not None:
-        result["lock_time_us"] = lock * 1e6
+    })
     return result
 
 
@@ -60,9 +63,10 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     if "lock_time_us" not in result:
-        print("note: lock is low at the end of the run, so lock_time_us has no value")
-    print("note: idd_logic_estimate_ua is the calibration logic's estimated current and is not "
-          "simulated, so idd_ua holds an estimate")
+        print("note: lock is low at the window's end, so no lock figure has a value")
+    else:
+        print("note: idd_logic_estimate_ua is the calibration logic's estimated current and is "
+              "not simulated, so idd_ua holds an estimate")
 
 
 if __name__ == "__main__":

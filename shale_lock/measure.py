@@ -79,18 +79,37 @@ def _check_trace(t, v):
     return t, v
 
 
+HYSTERESIS = 0.1  # of the level, each side
+
+
 def crossings(t, v, level, edge):
-    """Interpolated times where v crosses level, rising or falling."""
+    """Interpolated times where v crosses level, rising or falling.
+
+    An edge counts once v has gone from below level - h to above level + h
+    (the reverse for falling), with h a tenth of the level, so a glitch
+    through the level on a slow edge is not an edge. Its time is the last
+    crossing of the level before it reaches the far threshold.
+    """
     if edge not in EDGES:
         raise MeasureError(f"edge must be one of {EDGES}, not {edge!r}")
     t, v = _check_trace(t, v)
+    if edge == "fall":
+        v, level = -v, -level
+    band = HYSTERESIS * abs(level)
 
-    # A sample exactly at the level counts as above it, so each crossing is found once
+    # Last definite side of the band at every sample: -1 below, +1 above, 0 before either
+    side = np.where(v >= level + band, 1, np.where(v <= level - band, -1, 0))
+    known = np.nonzero(side)[0]
+    if len(known) == 0:
+        return np.array([])
+    filled = side[known[np.maximum(np.searchsorted(known, np.arange(len(v)), "right") - 1, 0)]]
+    filled[:known[0]] = 0
+    arrivals = np.nonzero((filled[:-1] == -1) & (filled[1:] == 1))[0] + 1
+
+    # A sample exactly at the level counts as above it
     above = v >= level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    raw = np.nonzero(~above[:-1] & above[1:])[0]
+    index = raw[np.searchsorted(raw, arrivals, "left") - 1]
 
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
@@ -134,20 +153,44 @@ def phase_offset(t, ref, fb, level, t_start, t_stop):
     return float(np.mean(fb_edges - ref_edges[nearest]))
 
 
-def lock_time(t, en, lock, level):
-    """Time from the first rise of en to the last rise of lock.
+def figure_window_end(t, en, lock, level, settle, deadline):
+    """End of the figure window: settle after lock first rises or deadline after en.
 
-    Returns None when lock is low at the end of the trace.
+    Times are relative to the first rise of en, and the earlier end is taken.
+    The trace must reach that end.
     """
     t, en = _check_trace(t, en)
     t, lock = _check_trace(t, lock)
     start = first_crossing(t, en, level, "rise")
-    if lock[-1] < level:
+    end = start + deadline
+    rises = crossings(t, lock, level, "rise")
+    rises = rises[rises > start]
+    if len(rises):
+        end = min(end, float(rises[0]) + settle)
+    if end > t[-1]:
+        raise MeasureError(f"the trace ends at {t[-1]:.6g} s, before the window's end at {end:.6g} s")
+    return end
+
+
+def lock_time(t, en, lock, level, until=None):
+    """Time from the first rise of en to the last rise of lock up to until.
+
+    Returns None when lock is low at until (the end of the trace by default).
+    """
+    t, en = _check_trace(t, en)
+    t, lock = _check_trace(t, lock)
+    start = first_crossing(t, en, level, "rise")
+    if until is None:
+        until = t[-1]
+    if not t[0] <= until <= t[-1]:
+        raise MeasureError(f"{until:.6g} s is outside the trace ({t[0]:.6g} to {t[-1]:.6g} s)")
+    if np.interp(until, t, lock) < level:
         return None
 
     rises = crossings(t, lock, level, "rise")
+    rises = rises[rises <= until]
     if len(rises) == 0:
-        raise MeasureError("lock is high at the end but never rose")
+        raise MeasureError("lock is high but never rose")
     if rises[-1] < start:
         raise MeasureError("lock rose before en and stayed high")
     return float(rises[-1] - start)

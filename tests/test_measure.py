@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shale_lock.measure import (MeasureError, band_overlap, crossings, first_crossing,
-                                lock_time, mean_period, peak_to_peak, phase_offset,
+from shale_lock.measure import (MeasureError, band_overlap, crossings, figure_window_end,
+                                first_crossing, lock_time, mean_period, peak_to_peak, phase_offset,
                                 read_columns, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,8 +178,6 @@ def test_mean_period_needs_three_edges():
         mean_period(grid, sample(points, grid), VDD / 2, 5e-9, 25e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="crossings has no hysteresis, so a glitch through "
-                   "the level on a slow edge counts as an extra edge")
 def test_mean_period_with_glitch_on_edge():
     points = regular_clock(10e-9, 10, high_fraction=0.5)
     times, values = zip(*points)
@@ -190,6 +188,21 @@ def test_mean_period_with_glitch_on_edge():
     v = np.append(v, [0.62, 0.55, 0.63])
     order = np.argsort(t)
     assert mean_period(t[order], v[order], VDD / 2, 0, 105e-9) == pytest.approx(10e-9)
+
+
+def test_falling_crossings_ignore_glitch_on_edge():
+    t = np.array([0, 10e-9, 11e-9, 11.001e-9, 11.002e-9, 12e-9, 20e-9])
+    v = np.array([VDD, VDD, 0.58, 0.65, 0.57, 0.0, 0.0])
+    times = crossings(t, v, VDD / 2, "fall")
+    assert len(times) == 1
+    assert times[0] == pytest.approx(11.002e-9 - 1e-12 * 0.03 / 0.08, abs=1e-16)
+    assert len(crossings(t, v, VDD / 2, "rise")) == 0
+
+
+def test_crossings_need_both_thresholds():
+    t = np.linspace(0, 10e-9, 11)
+    v = np.array([0.0, 0.0, 0.62, 0.58, 0.63, 0.0, 0.0, 0.65, 0.7, 1.2, 1.2])
+    assert crossings(t, v, VDD / 2, "rise") == pytest.approx([6.923076923e-9], abs=1e-15)
 
 
 # PHASE OFFSET
@@ -288,6 +301,41 @@ def test_lock_time_raises_when_lock_never_rose():
         lock_time(t, en, np.full_like(t, VDD), VDD / 2)
 
 
+def test_lock_time_until_takes_last_rise_before_it():
+    t, en, lock = lock_trace([0.5e-6], [9e-6, 9.5e-6, 11e-6, 13e-6, 14e-6])
+    assert lock_time(t, en, lock, VDD / 2, until=12e-6) == pytest.approx(10.5e-6, abs=1e-15)
+    assert lock_time(t, en, lock, VDD / 2, until=13.5e-6) is None
+    assert lock_time(t, en, lock, VDD / 2) == pytest.approx(13.5e-6, abs=1e-15)
+
+
+def test_lock_time_until_outside_trace_raises():
+    t, en, lock = lock_trace([0.5e-6], [9e-6])
+    with pytest.raises(MeasureError, match="outside"):
+        lock_time(t, en, lock, VDD / 2, until=17e-6)
+
+
+@pytest.mark.parametrize("lock_changes, end", [
+    ([9e-6], 12e-6),  # 3 us after the first rise
+    ([9e-6, 9.5e-6, 11e-6], 12e-6),  # a later rise does not move it
+    ([13e-6], 15.5e-6),  # 15 us after en comes first
+    ([], 15.5e-6),  # no lock
+])
+def test_figure_window_end(lock_changes, end):
+    t, en, lock = lock_trace([0.5e-6], lock_changes)
+    assert figure_window_end(t, en, lock, VDD / 2, 3e-6, 15e-6) == pytest.approx(end, abs=1e-15)
+
+
+def test_figure_window_end_ignores_lock_before_en():
+    t, en, lock = lock_trace([2e-6], [0.2e-6, 1e-6, 4e-6])
+    assert figure_window_end(t, en, lock, VDD / 2, 3e-6, 15e-6) == pytest.approx(7e-6, abs=1e-15)
+
+
+def test_figure_window_end_past_trace_raises():
+    t, en, lock = lock_trace([0.5e-6], [], stop=15e-6)
+    with pytest.raises(MeasureError, match="before the window"):
+        figure_window_end(t, en, lock, VDD / 2, 3e-6, 15e-6)
+
+
 # WINDOW STATISTICS
 
 def test_window_mean_weights_by_time():
@@ -384,23 +432,25 @@ def run_post(script, run_dir, vdd="1.2"):
 
 
 EN_RISE = 0.5e-6
-WINDOW_STOP = EN_RISE + 15e-6
-WINDOW_START = WINDOW_STOP - 800e-9
 LOCKED_PERIOD = 6.25e-9 * 1.0005
+EARLY_LOCK = (9e-6, 9.5e-6, 11e-6)  # window ends 3 us after the first rise, at 12 us
+LATE_LOCK = (13e-6,)  # window ends 15 us after en, at 15.5 us
 
 
-def clk_rises(start, stop):
+def clk_rises(start, stop, window_start, window_stop):
     """6 ns outside the measured window and 0.05% slow inside it."""
-    rises = list(np.arange(start, WINDOW_START, 6e-9))
+    rises = list(np.arange(start, window_start, 6e-9))
     time = rises[-1] + 6e-9
-    while time < WINDOW_STOP + LOCKED_PERIOD:
+    while time < window_stop + LOCKED_PERIOD:
         rises.append(time)
         time += LOCKED_PERIOD
     return rises + list(np.arange(time, stop, 6e-9))
 
 
-def write_lock_run(run_dir, lock_changes=(9e-6, 9.5e-6, 11e-6)):
-    stop = 15.6e-6
+def write_lock_run(run_dir, lock_changes=EARLY_LOCK, window_stop=12e-6, stop=None):
+    """A pll_lock record whose figures inside the window differ from those around it."""
+    stop = window_stop + 0.2e-6 if stop is None else stop
+    window_start = window_stop - 800e-9
     en = logic_points([EN_RISE], stop)
     lock = logic_points(list(lock_changes), stop)
     grid = common_grid(en, lock, start=0, stop=stop)
@@ -408,30 +458,35 @@ def write_lock_run(run_dir, lock_changes=(9e-6, 9.5e-6, 11e-6)):
                  {"time": grid, "en": sample(en, grid), "lock": sample(lock, grid)})
 
     # The window holds 8 reference periods with fb 150 ps late, and other values around them
-    start = 14.6e-6
-    ref_rises = list(start + 30e-9 + 100e-9 * np.arange(10))
-    fb_rises = [rise + (150e-12 if WINDOW_START < rise < WINDOW_STOP else 2e-9)
+    start = window_start - 1e-6
+    ref_rises = list(start + 30e-9 + 100e-9 * np.arange(int((stop - start) / 100e-9)))
+    fb_rises = [rise + (150e-12 if window_start < rise < window_stop else 2e-9)
                 for rise in ref_rises]
     ref = clock_points(ref_rises, 50e-9)
     fb = clock_points(fb_rises, 20e-9)
-    clk = clock_points(clk_rises(start + 2e-9, stop - 5e-9), 3e-9)
-    triangle = [(WINDOW_START + 25e-9 * k, 0.6 + 2e-3 * [0, 1, 0, -1][k % 4]) for k in range(33)]
-    vctrl = [(start, 0.7), (WINDOW_START - 20e-9, 0.7)] + triangle + \
-            [(WINDOW_STOP + 20e-9, 0.5), (stop, 0.5)]
-    idd = [(start, 800e-6), (WINDOW_START - 20e-9, 800e-6), (WINDOW_START - 10e-9, 400e-6),
-           (WINDOW_STOP + 10e-9, 400e-6), (WINDOW_STOP + 20e-9, 900e-6), (stop, 900e-6)]
+    clk = clock_points(clk_rises(start + 2e-9, stop - 5e-9, window_start, window_stop), 3e-9)
+    triangle = [(window_start + 25e-9 * k, 0.6 + 2e-3 * [0, 1, 0, -1][k % 4]) for k in range(33)]
+    vctrl = [(start, 0.7), (window_start - 20e-9, 0.7)] + triangle + \
+            [(window_stop + 20e-9, 0.5), (stop, 0.5)]
+    idd = [(start, 800e-6), (window_start - 20e-9, 800e-6), (window_start - 10e-9, 400e-6),
+           (window_stop + 10e-9, 400e-6), (window_stop + 20e-9, 900e-6), (stop, 900e-6)]
     grid = common_grid(ref, fb, clk, vctrl, idd, start=start, stop=stop)
     write_wrdata(run_dir / "pll_lock_window.txt", {
         "time": grid, "ref": sample(ref, grid), "fb": sample(fb, grid),
         "clk": sample(clk, grid), "vctrl": sample(vctrl, grid), "idd": sample(idd, grid)})
 
 
-def test_lock_post_figures(tmp_path):
-    write_lock_run(tmp_path)
+@pytest.mark.parametrize("lock_changes, window_stop, lock_us", [
+    (EARLY_LOCK, 12e-6, 10.5),
+    (LATE_LOCK, 15.5e-6, 12.5),
+])
+def test_lock_post_figures(tmp_path, lock_changes, window_stop, lock_us):
+    write_lock_run(tmp_path, lock_changes, window_stop)
     result, figures = run_post("pll_lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
+    assert figures["window_end_us"] == pytest.approx(window_stop * 1e6, abs=1e-6)
     assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
-    assert figures["lock_time_us"] == pytest.approx(10.5, abs=1e-6)
+    assert figures["lock_time_us"] == pytest.approx(lock_us, abs=1e-6)
     assert figures["vctrl_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["ripple_mv"] == pytest.approx(4.0, abs=1e-3)
     assert figures["spo_ps"] == pytest.approx(150, abs=0.1)
@@ -441,12 +496,24 @@ def test_lock_post_figures(tmp_path):
     assert "estimate" in result.stdout
 
 
-def test_lock_post_gives_no_lock_time_when_unlocked(tmp_path):
-    write_lock_run(tmp_path, lock_changes=(9e-6, 12e-6))
+@pytest.mark.parametrize("lock_changes, window_stop", [
+    ((9e-6, 11e-6), 12e-6),  # rose, then fell before the window's end
+    ((), 15.5e-6),  # never rose
+])
+def test_lock_post_gives_no_lock_figures_when_unlocked(tmp_path, lock_changes, window_stop):
+    write_lock_run(tmp_path, lock_changes, window_stop)
     result, figures = run_post("pll_lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "lock_time_us" not in figures
+    assert set(figures) == {"period_error_pct", "window_end_us"}
+    assert figures["window_end_us"] == pytest.approx(window_stop * 1e6, abs=1e-6)
     assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_lock_post_fails_when_run_ends_before_window(tmp_path):
+    write_lock_run(tmp_path, LATE_LOCK, 15.5e-6, stop=15.4e-6)
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
 
 
 def test_lock_post_takes_levels_from_supply(tmp_path):
@@ -485,7 +552,7 @@ def test_lock_post_fails_on_bad_file(tmp_path, name, how):
 def test_lock_post_fails_on_short_window(tmp_path):
     write_lock_run(tmp_path)
     columns = read_columns(tmp_path / "pll_lock_window.txt", ["ref", "fb", "clk", "vctrl", "idd"])
-    keep = columns["time"] > WINDOW_START + 100e-9
+    keep = columns["time"] > 12e-6 - 700e-9
     write_wrdata(tmp_path / "pll_lock_window.txt", {name: values[keep]
                                                     for name, values in columns.items()})
     result, figures = run_post("pll_lock_post.py", tmp_path)
