@@ -1,13 +1,14 @@
 Pump amplifier loop gain with the charge pump as its load
 * The loop is opened at the amplifier's inverting input with a large
-* inductor, which closes it for the operating point only.
+* inductor, which closes it for the operating point and the DC sweep.
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vbsup bsup 0 {vdd}
-ibias bsup ibias 10u
-ribias bsup ibias 5meg
+iref pref 0 10u
+xrefdiode pref pref bsup bsup sg13_lv_pmos w=20u l=2u ; kit PMOS mirror as the bias source, as in pll_lock
+xrefsource ibias pref bsup bsup sg13_lv_pmos w=20u l=2u
 xbias ibias en vco_floor vco_unit icp_up icp_dn iamp vdd 0 bias
 cfloor vco_floor 0 1p
 cunit vco_unit 0 1p
@@ -35,6 +36,8 @@ vac acin 0 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* LOOP GAIN
 let pm_worst = 1000
 let failed = 0
 foreach level 0.35 0.6 0.85
@@ -67,5 +70,12 @@ if failed = 0
 else
   echo "error: no unity-gain crossing at some vctrl level"
 end
+
+* DUMP ERROR
+* dump minus vctrl over the whole vctrl range, with the loop closed at DC
+dc vc 0.35 0.85 0.01
+let dump_error = 1000*abs(v(dump) - v(vctrl))
+let dump_error_mv = vecmax(dump_error)
+echo "dump_error_mv = $&dump_error_mv"
 .endc
 .end

@@ -50,80 +50,44 @@ xgdp4 gd4 nb4 icp_dn vdd sg13_lv_pmos w=0.5u l=0.13u
 xgdo4 gd4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * UP UNITS, 1 + 2 + 4 + 8 + 16
-xu0a us gu0 vdd vdd sg13_lv_pmos w=2u l=2u
-xu1a us gu1 vdd vdd sg13_lv_pmos w=2u l=2u
-xu1b us gu1 vdd vdd sg13_lv_pmos w=2u l=2u
-xu2a us gu2 vdd vdd sg13_lv_pmos w=2u l=2u
-xu2b us gu2 vdd vdd sg13_lv_pmos w=2u l=2u
-xu2c us gu2 vdd vdd sg13_lv_pmos w=2u l=2u
-xu2d us gu2 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3a us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3b us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3c us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3d us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3e us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3f us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3g us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu3h us gu3 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4a us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4b us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4c us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4d us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4e us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4f us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4g us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4h us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4i us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4j us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4k us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4l us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4m us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4n us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4o us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
-xu4p us gu4 vdd vdd sg13_lv_pmos w=2u l=2u
+* Each group is one kit device with m, whose mismatch the kit scales as
+* 1/sqrt(m w l), so it keeps the spread of its repeated units.
+xu0 us gu0 vdd vdd sg13_lv_pmos w=2u l=2u
+xu1 us gu1 vdd vdd sg13_lv_pmos w=2u l=2u m=2
+xu2 us gu2 vdd vdd sg13_lv_pmos w=2u l=2u m=4
+xu3 us gu3 vdd vdd sg13_lv_pmos w=2u l=2u m=8
+xu4 us gu4 vdd vdd sg13_lv_pmos w=2u l=2u m=16
 
 * DOWN UNITS, 1 + 2 + 4 + 8 + 16
-xd0a ds gd0 vss vss sg13_lv_nmos w=1u l=2u
-xd1a ds gd1 vss vss sg13_lv_nmos w=1u l=2u
-xd1b ds gd1 vss vss sg13_lv_nmos w=1u l=2u
-xd2a ds gd2 vss vss sg13_lv_nmos w=1u l=2u
-xd2b ds gd2 vss vss sg13_lv_nmos w=1u l=2u
-xd2c ds gd2 vss vss sg13_lv_nmos w=1u l=2u
-xd2d ds gd2 vss vss sg13_lv_nmos w=1u l=2u
-xd3a ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3b ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3c ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3d ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3e ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3f ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3g ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd3h ds gd3 vss vss sg13_lv_nmos w=1u l=2u
-xd4a ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4b ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4c ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4d ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4e ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4f ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4g ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4h ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4i ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4j ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4k ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4l ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4m ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4n ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4o ds gd4 vss vss sg13_lv_nmos w=1u l=2u
-xd4p ds gd4 vss vss sg13_lv_nmos w=1u l=2u
+xd0 ds gd0 vss vss sg13_lv_nmos w=1u l=2u
+xd1 ds gd1 vss vss sg13_lv_nmos w=1u l=2u m=2
+xd2 ds gd2 vss vss sg13_lv_nmos w=1u l=2u m=4
+xd3 ds gd3 vss vss sg13_lv_nmos w=1u l=2u m=8
+xd4 ds gd4 vss vss sg13_lv_nmos w=1u l=2u m=16
+
+* UP SWITCH DRIVERS
+* upb leads up by one gate delay at the PFD, so at the end of a pulse both
+* UP switches were off together and the unit current went into us and then
+* to dump, about 1 fC a cycle lost at the slow corner. The UP switches are
+* therefore driven from local inverters that fall fast and rise slowly, so
+* each UP switch turns on before its partner turns off. The DN pair keeps
+* the PFD's drive, because its overlap at the end of a pulse costs nothing.
+xguvn guv up vss vss sg13_lv_nmos w=1u l=0.13u ; strong pull-down
+xguvp guv up vdd vdd sg13_lv_pmos w=0.3u l=0.3u ; weak pull-up
+xgudn gud upb vss vss sg13_lv_nmos w=1u l=0.13u
+xgudp gud upb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * STEERING
 * The idle current flows into dump, which pump_amp holds at vctrl, so the
 * source nodes do not move when a pulse starts.
-xsuv vctrl upb us vdd sg13_lv_pmos w=2u l=0.13u ; about 1.5 kohm, 30 mV at 20 uA
-xsud dump up us vdd sg13_lv_pmos w=2u l=0.13u
+xsuv vctrl guv us vdd sg13_lv_pmos w=2u l=0.13u ; about 1.5 kohm, 30 mV at 20 uA
+xsud dump gud us vdd sg13_lv_pmos w=2u l=0.13u
 xsdv vctrl dn ds vss sg13_lv_nmos w=1u l=0.13u
 xsdd dump dnb ds vss sg13_lv_nmos w=1u l=0.13u
 
 cwire_us us vss 10f ; drains of 31 units
 cwire_ds ds vss 10f
+cwire_guv guv vss 2f
+cwire_gud gud vss 2f
 cwire_vctrl vctrl vss 10f ; route to the filter and the VCO
 .ends
