@@ -7,7 +7,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 
-.PHONY: all lint clean pll_lock_tt pll_lock_corners pll_locked_samples
+.PHONY: all lint clean pll_lock_tt pll_lock_corners pll_locked_samples crossings
 
 all: $(COSIM_LIB)
 
@@ -36,18 +36,27 @@ lint:
 	TMPDIR=/tmp yosys -q -l build/calib_test/yosys.log \
 	    -p 'read_slang rtl/calib.sv --top calib; synth -top calib'
 
-# WHOLE-LOOP RUNS BEYOND CI'S TIME
-# Each prints the figures and leaves its log in build/runs; doc/long_runs.md records every result.
-LONG_RUN = mkdir -p build/runs && signoff sim sweeps/shale_lock_long.toml $(1) 2>&1 | tee build/runs/$@.log
+# WHOLE-LOOP RUNS AND CROSSINGS
+# Each prints its figures and leaves its log in build/runs; doc/long_runs.md
+# records every result, failures too.
+SIM = mkdir -p build/runs && signoff sim $(1) --out build/runs/$@ 2>&1 | tee build/runs/$@.log
+CROSSINGS := ss_hot ff_hot_low ff_cold tt_wcs tt_bcs
 
 pll_lock_tt: $(COSIM_LIB)
-	$(call LONG_RUN,pll_lock --corner tt)
+	$(call SIM,signoff/shale_lock.toml pll_lock --corner tt)
 
 pll_lock_corners: $(COSIM_LIB)
-	$(call LONG_RUN,pll_lock)
+	$(call SIM,signoff/shale_lock.toml pll_lock)
 
 pll_locked_samples: $(COSIM_LIB)
-	$(call LONG_RUN,pll_locked)
+	$(call SIM,signoff/shale_lock.toml pll_locked)
+
+# Each block's shortest bench at the crossings that the sign-off corners leave
+# out; `make -j5 crossings` runs the five at once
+crossings: $(CROSSINGS:%=crossing_%)
+
+crossing_%: $(COSIM_LIB)
+	$(call SIM,sweeps/crossings.toml cp_amp_loop vco_bands pll_locked --corner $* --samples 0 -j 1)
 
 clean:
 	rm -rf $(COSIM_DIR) build/calib_test
