@@ -71,9 +71,10 @@ let fb = v(xdut.fb)
 let clk = v(clk_out)
 let vctrl = v(xdut.vctrl)
 let idd = -i(vsup)
+let band = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3))/vddc
 set wr_singlescale
 set wr_vecnames
-wrdata pll_lock_slow.txt en lock
+wrdata pll_lock_slow.txt en lock band
 wrdata pll_lock_window.txt ref fb clk vctrl idd
 .endc
 .end

@@ -5,6 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from shale_lock import measure  # noqa: E402
 
 TARGET_PERIOD = 6.25e-9
@@ -14,9 +16,17 @@ WINDOW = 800e-9  # 8 reference periods
 IDD_LOGIC_ESTIMATE_UA = 105  # calibration logic at 160 MHz, locked, not simulated
 
 
+def band_code(t, band, at):
+    """Band code at a time, from the band pins' levels over vdd."""
+    code = float(np.interp(at, t, band))
+    if abs(code - round(code)) > 0.1 or not 0 <= round(code) <= 15:
+        raise measure.MeasureError(f"band pins do not read as a code at {at:.6g} s ({code:.3f})")
+    return round(code)
+
+
 def figures(run_dir, vdd):
     level = vdd / 2
-    slow = measure.read_columns(run_dir / "pll_lock_slow.txt", ["en", "lock"])
+    slow = measure.read_columns(run_dir / "pll_lock_slow.txt", ["en", "lock", "band"])
     window = measure.read_columns(run_dir / "pll_lock_window.txt",
                                   ["ref", "fb", "clk", "vctrl", "idd"])
 
@@ -29,7 +39,8 @@ def figures(run_dir, vdd):
 
     period = measure.mean_period(t, window["clk"], level, start, stop)
     result = {"period_error_pct": abs(period - TARGET_PERIOD) / TARGET_PERIOD * 100,
-              "window_end_us": stop * 1e6}
+              "window_end_us": stop * 1e6,
+              "band_code": band_code(slow["time"], slow["band"], stop)}
 
     # An open or unlocked loop gives no lock figures, so their rows fail
     if lock is None:

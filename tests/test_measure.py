@@ -454,8 +454,12 @@ def write_lock_run(run_dir, lock_changes=EARLY_LOCK, window_stop=12e-6, stop=Non
     en = logic_points([EN_RISE], stop)
     lock = logic_points(list(lock_changes), stop)
     grid = common_grid(en, lock, start=0, stop=stop)
+    band = [(0.0, 0.0), (window_start - 2e-6, 0.0), (window_start - 2e-6 + 1e-9, 11.0),
+            (stop, 11.0)]
+    grid = common_grid(en, lock, band, start=0, stop=stop)
     write_wrdata(run_dir / "pll_lock_slow.txt",
-                 {"time": grid, "en": sample(en, grid), "lock": sample(lock, grid)})
+                 {"time": grid, "en": sample(en, grid), "lock": sample(lock, grid),
+                  "band": sample(band, grid)})
 
     # The window holds 8 reference periods with fb 150 ps late, and other values around them
     start = window_start - 1e-6
@@ -485,6 +489,7 @@ def test_lock_post_figures(tmp_path, lock_changes, window_stop, lock_us):
     result, figures = run_post("pll_lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["window_end_us"] == pytest.approx(window_stop * 1e6, abs=1e-6)
+    assert figures["band_code"] == 11
     assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
     assert figures["lock_time_us"] == pytest.approx(lock_us, abs=1e-6)
     assert figures["vctrl_v"] == pytest.approx(0.6, abs=1e-6)
@@ -504,13 +509,23 @@ def test_lock_post_gives_no_lock_figures_when_unlocked(tmp_path, lock_changes, w
     write_lock_run(tmp_path, lock_changes, window_stop)
     result, figures = run_post("pll_lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"period_error_pct", "window_end_us"}
+    assert set(figures) == {"period_error_pct", "window_end_us", "band_code"}
     assert figures["window_end_us"] == pytest.approx(window_stop * 1e6, abs=1e-6)
     assert figures["period_error_pct"] == pytest.approx(0.05, abs=1e-4)
 
 
 def test_lock_post_fails_when_run_ends_before_window(tmp_path):
     write_lock_run(tmp_path, LATE_LOCK, 15.5e-6, stop=15.4e-6)
+    result, figures = run_post("pll_lock_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_lock_post_fails_on_band_between_codes(tmp_path):
+    write_lock_run(tmp_path)
+    columns = read_columns(tmp_path / "pll_lock_slow.txt", ["en", "lock", "band"])
+    columns["band"] = columns["band"] * 0.95
+    write_wrdata(tmp_path / "pll_lock_slow.txt", columns)
     result, figures = run_post("pll_lock_post.py", tmp_path)
     assert result.returncode != 0
     assert figures == {}
