@@ -41,24 +41,78 @@ xupdiode icp_up icp_up vdd vdd sg13_lv_pmos w=2u l=2u ; the pump's UP diode
 xdndiode icp_dn icp_dn vss vss sg13_lv_nmos w=1u l=2u ; the pump's DN diode
 xampdiode iamp iamp vss vss sg13_lv_nmos w=2u l=1u ; the pump amplifier's bias diode
 
+* RING NODE PROBES
+* Zero in the transient. The small-signal run drives one at a time to read
+* each stage node's capacitance.
+iprobe1 0 xvco.r1 dc 0 ac 0
+iprobe2 0 xvco.r2 dc 0 ac 0
+iprobe3 0 xvco.r3 dc 0 ac 0
+iprobe4 0 xvco.r4 dc 0 ac 0
+iprobe5 0 xvco.r5 dc 0 ac 0
+
+.option klu
+
 .control
 set num_threads=1
-save v(vdd) v(clk_out) i(vmeascore) i(vmeasbuf) i(vmeasbias)
+save v(vdd) v(en) v(ibias) v(clk_out) i(vmeascore) i(vmeasbuf) i(vmeasbias)
+save v(xvco.r1) v(xvco.r2) v(xvco.r3) v(xvco.r4) v(xvco.r5)
 
-* SUPPLY FROM THE CORNER HEADER
+* SUPPLY AND STANDBY PIN FROM THE STOP STATE
 op
 let vsupply = v(vdd)
+let vstandby = v(ibias)
 setplot const
 let vsup = op1.vsupply
 let vhalf = vsup/2
+let ibias_standby_v = op1.vstandby
+
+* STAGE NODE CAPACITANCE
+* With en high the ring's operating point has every node at its trip point.
+* A 10 GHz current into one node at a time gives its capacitance from the
+* imaginary part of the admittance, far above the ring's own gain.
+alter @ven[pwl] = [ 0 $&vsup 1 $&vsup ]
+let stagecap = vector(5)
+alter @iprobe1[acmag] = 1
+ac lin 1 10g 10g
+let cnode = imag(1/v(xvco.r1))/(2*pi*1e10)
+setplot const
+let stagecap[0] = ac1.cnode
+alter @iprobe1[acmag] = 0
+alter @iprobe2[acmag] = 1
+ac lin 1 10g 10g
+let cnode = imag(1/v(xvco.r2))/(2*pi*1e10)
+setplot const
+let stagecap[1] = ac2.cnode
+alter @iprobe2[acmag] = 0
+alter @iprobe3[acmag] = 1
+ac lin 1 10g 10g
+let cnode = imag(1/v(xvco.r3))/(2*pi*1e10)
+setplot const
+let stagecap[2] = ac3.cnode
+alter @iprobe3[acmag] = 0
+alter @iprobe4[acmag] = 1
+ac lin 1 10g 10g
+let cnode = imag(1/v(xvco.r4))/(2*pi*1e10)
+setplot const
+let stagecap[3] = ac4.cnode
+alter @iprobe4[acmag] = 0
+alter @iprobe5[acmag] = 1
+ac lin 1 10g 10g
+let cnode = imag(1/v(xvco.r5))/(2*pi*1e10)
+setplot const
+let stagecap[4] = ac5.cnode
+alter @iprobe5[acmag] = 0
+let stage_cap_min_ff = vecmin(stagecap)*1e15
+alter @ven[pwl] = [ 0 0 2n 0 3n $&vsup ]
 
 * SCHEDULE
 * One transient holds every point. Slots 0 to 15 are codes 0 to 15 at 0.35 V,
 * slots 16 to 31 codes 15 down to 0 at 0.85 V, slots 32 and 33 code 8 at
 * vdd/2 -/+ 50 mV, slot 34 code 0 at 0 V. A slot settles and then leaves room
-* for its periods plus 1.2 more at a frequency well below the expected one,
-* so that whole periods always land inside it. The gain slots settle longer
-* and count three periods, because their difference is small.
+* for its periods plus 1.2 more at an estimate that stays below 1.1 times
+* the slow corner's frequency, so that whole periods always land inside it.
+* The gain slots settle longer and count three periods, because their
+* difference is small.
 let nslots = 35
 let slotcode = vector(35)
 let slotvin = vector(35)
@@ -76,25 +130,25 @@ let s = 0
 while s lt nslots
   let code = s
   let vin = 0.35
-  let festimate = 45 + 8*code
+  let festimate = 55 + 10*code
   let tsettle = 12n
   let periods = 1
   if s gt 15
     let code = 31 - s
     let vin = 0.85
-    let festimate = 60 + 8*code
+    let festimate = 70 + 10.5*code
   end
   if s gt 31
     let code = 8
     let vin = vhalf - 0.05 + 0.1*(s - 32)
-    let festimate = 100
+    let festimate = 130
     let tsettle = 40n
     let periods = 3
   end
   if s eq 34
     let code = 0
     let vin = 0
-    let festimate = 35
+    let festimate = 45
     let periods = 1
   end
   let slotcode[s] = code
@@ -130,7 +184,14 @@ alter @vband1[pwl] = [ $pwl1 ]
 alter @vband2[pwl] = [ $pwl2 ]
 alter @vband3[pwl] = [ $pwl3 ]
 alter @vctrl[pwl] = [ $pwlv ]
+
+* TIME STEP
+* The transient keeps gear at reltol 1e-4. Looser settings read single
+* periods with errors that overlap_min and Kvco magnify: gear at 2e-4 moved
+* them by up to 1.3%, trapezoidal integration at 2e-4 by 3% through its
+* period jitter, and gear at 1e-3 read every band 1% slow and Kvco 6% high.
 tran 200p $&tstop
+rusage all
 
 * RISING CROSSINGS OF CLK_OUT
 * Crossing times come from vector arithmetic, not from meas, which prints a
@@ -144,6 +205,14 @@ let tafter = tall[1,npoints-1]
 let rising = (vbefore lt vhalf)*(vafter ge vhalf)
 let tcross = tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30)
 let tnever = 1
+
+* START-UP FROM THE STOP STATE
+let ven0 = v(en)[0,npoints-2]
+let ven1 = v(en)[1,npoints-1]
+let enrise = (ven0 lt vhalf)*(ven1 ge vhalf)
+let ten = vecmin((tbefore + (vhalf - ven0)*(tafter - tbefore)/(ven1 - ven0 + 1e-30))*enrise + tnever*(1 - enrise))
+let anyedge = ((vbefore lt vhalf)*(vafter ge vhalf) + (vbefore gt vhalf)*(vafter le vhalf))*(tbefore ge ten)
+let tfirstedge = vecmin((tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30))*anyedge + tnever*(1 - anyedge))
 
 * PERIODS IN EVERY SLOT
 let freq = 0*vector(35)
@@ -175,6 +244,11 @@ while s lt nslots
     echo "error: no whole clk_out period in slot $&s (code $&code, vctrl $&vin)"
   end
   let s = s + 1
+end
+
+if ten ge tnever | tfirstedge ge slotstart[0]
+  let failures = failures + 1
+  echo "error: no clk_out edge between en rising and the first slot"
 end
 
 * SUPPLY CURRENTS AND EDGES AT THE CODE 8 MID POINT
@@ -230,11 +304,13 @@ if failures eq 0
     let coverage_low_mhz = flow[0]
     let coverage_high_mhz = fhigh[15]
     let overlap_min = vecmin((fhigh[0,14] - flow[1,15])/narrower)
-    let step_max_mhz = vecmax(steplow)
-    if vecmax(stephigh) gt step_max_mhz
-      let step_max_mhz = vecmax(stephigh)
+    let band_step_max_mhz = vecmax(steplow)
+    if vecmax(stephigh) gt band_step_max_mhz
+      let band_step_max_mhz = vecmax(stephigh)
     end
-    let kvco_mid_mhz_per_v = (freq[33] - freq[32])/0.1
+    let kvco_mhz_per_v = (freq[33] - freq[32])/0.1
+    let step_room_mhz = 2*0.14*kvco_mhz_per_v
+    let startup_ns = (tfirstedge - ten)*1e9
     let f_vctrl0_mhz = freq[34]
     let f_mid_mhz = freq[32]
     let vco_core_ua = icore*1e6
@@ -245,8 +321,12 @@ if failures eq 0
     print coverage_low_mhz
     print coverage_high_mhz
     print overlap_min
-    print step_max_mhz
-    print kvco_mid_mhz_per_v
+    print band_step_max_mhz
+    print step_room_mhz
+    print kvco_mhz_per_v
+    print stage_cap_min_ff
+    print startup_ns
+    print ibias_standby_v
     print f_vctrl0_mhz
     print f_mid_mhz
     print vco_core_ua

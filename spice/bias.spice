@@ -6,8 +6,11 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INPUT DIODE
 * The switch opens the 10 uA path when en is low, and the diode gate is then
-* grounded, so every NMOS output is off rather than floating.
+* grounded, so every NMOS output is off rather than floating. The input
+* current then goes to vss through the standby sink, so the pin stays inside
+* the supply whatever the source's compliance.
 xinsw ibias en ndiode vss sg13_lv_nmos w=2u l=0.13u ; about 20 mV drop at 10 uA
+xinsink ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; standby sink, pin near 20 mV at 10 uA
 xindiode ndiode ndiode vss vss sg13_lv_nmos w=10u l=2u ng=10 ; 1 uA a 1 um finger, vgs 0.32 V and gm/ID 15, nmos_gmid.csv
 xinoff ndiode enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 
@@ -23,6 +26,6 @@ xpoff pdiode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static pull, smallest devi
 * vco_floor and vco_unit source current into NMOS diodes inside vco_core.
 xicpdn icp_dn pdiode vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; sources 1 uA
 xiamp iamp pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ; sources 4 uA
-xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=1.9u l=2u ng=2 ; sources 1.9 uA, the DAC unit
+xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=2.8u l=2u ng=2 ; sources 2.8 uA, the DAC unit, sized for band 15 on the slow corner (vco_bands)
 xfloor vco_floor pdiode vdd vdd sg13_lv_pmos w=4.2u l=2u ng=4 ; sources 4.2 uA, the floor reference
 .ends

@@ -16,13 +16,15 @@ xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 10.5 uA, 65 MHz wit
 * on the slow corner. The gate is the only load on vctrl.
 xvsw sum en vi vss sg13_lv_nmos w=2u l=0.13u ; series switch, off with en low
 xvi vi vctrl vdeg vss sg13_lv_nmos w=4u l=1u ; 0.2 to 3 uA/um, gm/ID 12 to 18, nmos_gmid.csv
-xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, 83 MHz/V at mid-rail at tt (vco_bands)
+xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, 82 MHz/V at mid-rail at tt (vco_bands)
 
 * BAND DAC
-* bias sources 1.9 uA into vco_unit. Each unit copies it 1:1 and is about
-* 11.5 MHz at tt. The switches are in the drains so that the unit gates stay
-* settled while the code changes.
-xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 0.95 uA/um, vgs 0.30 V, nmos_gmid.csv
+* bias sources 2.8 uA into vco_unit. Each unit copies it 1:1 and is 12 to
+* 16 MHz at tt, so band 15 reaches 240 MHz at 0.85 V on the slow corner. The
+* switches are in the drains so that the unit gates stay settled while the
+* code changes. A code change still kicks vco_unit through the unit drains,
+* and the band frequency then settles with a time constant of several ns.
+xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 1.4 uA/um, vgs 0.32 V, nmos_gmid.csv
 xuoff vco_unit enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 xsw0 sum band0 d0 vss sg13_lv_nmos w=1u l=0.13u ; below 10 mV drop at one unit
 xsw1 sum band1 d1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; switch width follows the bit weight
@@ -57,8 +59,8 @@ xnoff nst enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 * RING
 * The starving devices match the diodes. The inverters are wide so that their
 * own drive does not limit the stage current at the slow corner. Each node
-* carries the next stage's gates (about 20 fF), its own drains and a 10 fF
-* cap_cmim.
+* carries the next stage's gates, its own drains and a 10 fF cap_cmim, 26 to
+* 29 fF over the corners at the trip point (stage_cap_min_ff, vco_bands).
 xps1 ps1 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; copy of the summing diode
 xpi1 r1 r5 ps1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; 2:1 over the NMOS for equal edges
 xni1 r1 r5 ns1 vss sg13_lv_nmos w=4u l=0.13u ng=2
