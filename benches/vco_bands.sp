@@ -310,6 +310,7 @@ if failures eq 0
     end
     let kvco_mhz_per_v = (freq[33] - freq[32])/0.1
     let step_room_mhz = 2*0.14*kvco_mhz_per_v
+    let step_room_left_mhz = step_room_mhz - band_step_max_mhz
     let startup_ns = (tfirstedge - ten)*1e9
     let f_vctrl0_mhz = freq[34]
     let f_mid_mhz = freq[32]
@@ -323,6 +324,7 @@ if failures eq 0
     print overlap_min
     print band_step_max_mhz
     print step_room_mhz
+    print step_room_left_mhz
     print kvco_mhz_per_v
     print stage_cap_min_ff
     print startup_ns
