@@ -1,14 +1,47 @@
-# Whole-loop runs beyond CI's time
+# Whole-loop runs outside CI
 
-CI gives pll_lock the plan's 20 minute budget for the whole loop, and
-pll_locked the same. Their runs exceed it, so their rows stand in signoff/pending. The make targets
-below run them in full through sweeps/shale_lock_long.toml (every time-out
-15 times as long). Every run is recorded here, failures too, with the
+CI runs pll_lock at every corner and pll_locked over its samples inside
+`signoff run`. The runs below were made outside CI, through the make
+targets or `signoff sim` with the same configuration, while the circuit or
+the bench was changing. Every run is recorded here, failures too, with the
 commit of its deck and the machine's load while it ran.
+
+## Runs of 2026-12-24 (trtol 1, fixed run to 15.8 us)
 
 | Target | Commit of the decks | Started (UTC) | Corner | Result | CPU time |
 |---|---|---|---|---|---|
-| pll_lock inside .ci/run (time-out 240 minutes then) | bdf1480 | 05:54, 2026-12-24 | tt, slow, fast | still running after about 3.25 hours of CPU each when the machine's session ended; no figure | over 11,700 s each, 8 runs on 8 cores |
-| signoff sim pll_lock (before the make targets; xtrtol 7, since reverted) | d0521a3 with the xtrtol line of 935bf07 | 14:04, 2026-12-24 | tt | stopped with a step too small at 6.39 us after the band search (doc/failures/pll_lock_cpu_time.md); no figure | 50 min, with up to 12 runs on 8 cores |
-| the same, slow and fast | d0521a3 with the xtrtol line of 935bf07 | 14:34, 2026-12-24 | slow, fast | stopped by hand after 23 minutes of CPU to free the cores for CI; no figure | 23 min each |
-| signoff sim pll_locked --samples 0 (no mismatch) | d0521a3 (deck as now) | 14:16, 2026-12-24 | tt | spo_ps = 131.17, vctrl_v = 0.5545; the ten mismatch samples were not run | 60 min, with up to 12 runs on 8 cores |
+| pll_lock inside .ci/run (time-out 240 minutes then) | bdf1480 | 05:54 | tt, slow, fast | still running after about 3.25 hours of CPU each when the machine's session ended; no figure | over 11,700 s each, 8 runs on 8 cores |
+| signoff sim pll_lock (xtrtol 7, no step cap, since reverted) | d0521a3 with the xtrtol line of 935bf07 | 14:04 | tt | stopped with a step too small at 6.39 us after the band search (doc/failures/pll_lock_cpu_time.md); no figure | 50 min, with up to 12 runs on 8 cores |
+| the same, slow and fast | d0521a3 with the xtrtol line of 935bf07 | 14:34 | slow, fast | stopped by hand after 23 minutes of CPU to free the cores for CI; no figure | 23 min each |
+| signoff sim pll_locked --samples 0 (no mismatch) | d0521a3 | 14:16 | tt | spo_ps = 131.17, vctrl_v = 0.5545; the ten mismatch samples were not run | 60 min, with up to 12 runs on 8 cores |
+
+## Runs of 2026-12-25 (KLU, xtrtol 7, 100 ps step cap, run ends 0.2 us after the figure window)
+
+pll_lock of 3d811ba, with the standby sink in bias, the pump's unit groups
+as kit devices with m and the single-stage pump amplifier, run with
+`signoff sim` at 02:40 UTC, three runs at once beside up to five other
+ngspice runs on 8 cores. The window ends 3 us after lock first rises.
+
+| Corner | lock_time_us | period_error_pct | vctrl_v | spo_ps | ripple_mv | idd_ua | CPU | Accepted / rejected points |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8.81 | 0.0032 | 0.559 | 139.7 | 5.99 | 391.2 | 2,937 s | 172,574 / 32,029 |
+| slow | 7.91 | 0.0087 | 0.577 | 117.2 | 5.50 | 359.2 | 2,570 s | 149,244 / 27,775 |
+| fast | 8.81 | 0.0010 | 0.703 | 190.5 | 7.39 | 456.5 | 3,122 s | 176,331 / 35,130 |
+
+Device evaluation took 93% of each run (2,731 s of load time at tt), and
+factoring with KLU 91 s at tt and 80 s at slow.
+
+pll_lock with the two-stage pump amplifier, the UP switch drivers and the
+2.8 uA DAC unit (circuits and deck as committed in 911945c), run with
+`signoff sim signoff/shale_lock.toml pll_lock --corner C` at 03:44 UTC, three
+runs at once beside up to four other ngspice runs on 8 cores.
+
+| Corner | band_code | lock_time_us | period_error_pct | vctrl_v | spo_ps | ripple_mv | idd_ua | CPU | Accepted / rejected points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 8.81 | 0.0009 | 0.628 | 48.9 | 4.37 | 395.2 | 3,016 s | 175,218 / 34,028 |
+| slow | 8 | 8.81 | 0.0015 | 0.558 | 20.3 | 5.82 | 362.1 | 2,825 s | 163,355 / 31,785 |
+| fast | 4 | 7.91 | 0.0010 | 0.650 | 44.1 | 3.98 | 462.2 | 2,809 s | 162,634 / 31,941 |
+
+Every lock row is met at every corner, and the static phase offset is under
+the plan's 100 ps aim. Each run took 47 to 50 minutes of one core, a little
+over the plan's 45. vctrl_ripple (stretch) misses at slow.
