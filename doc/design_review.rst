@@ -32,7 +32,7 @@ list (``signoff/pending``).
      - serious
      - Band k+1 is counted after bit 0 and the nearer count is kept
        (``rtl/calib.sv``). The band step is held under 12.6 MHz.
-     - ``pll_lock`` row vctrl_at_lock (*not yet run in full*, see
+     - ``pll_lock`` row vctrl_at_lock at every corner (0.558 to 0.650 V,
        doc/long_runs.md); the model rows vctrl_every_n_low,
        vctrl_every_n_high and calibration_draws (*not yet run*)
    * - 3
@@ -80,8 +80,8 @@ list (``signoff/pending``).
      - minor
      - The budget carries 105 uA for the logic. ``pll_lock`` adds it to the
        simulated current as an estimate (see case S2 below).
-     - ``pll_lock`` figure idd_logic_estimate_ua (*not yet run in full*, see
-       doc/long_runs.md); the flow's power report (*not yet run*)
+     - ``pll_lock`` figure idd_logic_estimate_ua (doc/long_runs.md); the
+       flow's power report (*not yet run*)
    * - 9
      - After a re-enable vctrl is not at mid-rail when the first count
        starts, because the divider reached C1 only through R. The divider
@@ -90,8 +90,8 @@ list (``signoff/pending``).
      - Two transmission gates reach both capacitors from a 9 kohm divider that
        is on only while hold and en are high, with 8 reference periods of
        precharge.
-     - ``pll_lock`` (first enable; *not yet run in full*, see
-       doc/long_runs.md); a logic_bench case with en toggled after lock
+     - ``pll_lock`` (first enable, every corner, doc/long_runs.md); a
+       logic_bench case with en toggled after lock
        (*not yet run*)
    * - 10
      - n sampled on one edge with no synchroniser can read 15 to 16 as 31 or
@@ -143,7 +143,7 @@ Three more cases were found by reading the plan and the specification.
        current before it prints idd_ua. Until the flow's power report
        exists this is the 105 uA estimate of the plan, printed apart as
        idd_logic_estimate_ua.
-     - ``pll_lock`` row supply_current (*not yet run in full*, see
+     - ``pll_lock`` row supply_current (395.2 uA at tt with the estimate,
        doc/long_runs.md)
    * - S3
      - Band overlap and the low end of coverage are judged on the schematic
@@ -153,3 +153,152 @@ Three more cases were found by reading the plan and the specification.
        coverage_low_mhz (max 80) and overlap_min (min 0.25) on the
        extracted core at every corner, beside the locked band_high row.
      - Not built yet: the core is not drawn (pending list)
+
+Whole-loop bench, budgets and bias
+----------------------------------
+
+The first whole-loop runs could not finish in CI, so the figure window of
+``pll_lock``, the CPU budgets, the bias pin and the VCO margin were revised
+and reviewed again. Figures named below come from the runs listed in
+doc/long_runs.md and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The whole loop never finished: a 0.8 us slice of ``pll_lock`` took
+       232 s, so the run to 15.8 us needed far more than its 20 minutes and
+       no lock row had a figure.
+     - serious
+     - xtrtol 7 with a 100 ps step cap, KLU, a run that ends 0.2 us after
+       its window, pump unit groups as kit devices with m, a 90 minute
+       time-out.
+     - ``pll_lock`` at every corner (2,809 to 3,016 s of CPU, doc/long_runs.md);
+       the wall time of ``.ci/run`` in the README
+   * - 13
+     - With trtol 7 and no cap every closed loop stopped with a step too
+       small about 50 ns after closing, at a different node each time.
+     - serious
+     - Traced with ``pll_locked`` to the step control: the named node
+       follows the close line's driver, and a tighter chgtol also runs
+       through. No circuit fault was found, so the 100 ps cap stays.
+     - doc/failures/closing_stall.md; whole ``pll_lock`` runs at every corner
+   * - 14
+     - The top band reached only 204.3 MHz at 0.85 V on the slow corner,
+       2% over the limit before extraction.
+     - serious
+     - A larger DAC unit lifts every corner's top band, with the band step
+       held inside the vctrl room.
+     - ``vco_bands`` figures coverage_high_mhz, band_step_max_mhz and
+       step_room_mhz at every corner
+   * - 15
+     - The static phase offset was 131 ps at typical with no mismatch,
+       little room for corners and mismatch.
+     - serious
+     - A two-stage pump amplifier holds dump within 4.3 mV of vctrl, and the
+       UP switches make before they break (doc/failures/phase_offset_temperature.md).
+     - ``pll_lock`` row phase_offset at every corner (48.9, 20.3 and 44.1 ps
+       at tt, slow and fast, doc/long_runs.md); ``cp_amp_loop`` row
+       pump_amplifier_error; phase_offset_mismatch
+   * - 16
+     - The edge finder had no hysteresis, so a glitch through the level on
+       a slow edge counted as an edge.
+     - minor
+     - Edges need both thresholds, a tenth of the level either side.
+     - ``tests/test_measure.py`` (glitch cases, rising and falling)
+   * - 17
+     - Lock can rise while the loop still settles, so a window at the lock
+       edge judges settling.
+     - serious
+     - The window ends 3 us after lock first rises or 15 us after en.
+     - ``pll_lock`` rows lock, phase_offset and vctrl_ripple; the post
+       script's tests
+   * - 18
+     - A 25 minute budget did not fit its own figures.
+     - serious
+     - 45 minutes a corner as the aim, a 90 minute time-out, whole-loop
+       benches first in the configuration.
+     - CPU times in the README and doc/long_runs.md
+   * - 19
+     - A ``pll_locked`` sample stopped 1.5 us after closing read its own
+       settling, and a start point from another configuration leaves the
+       ring off frequency.
+     - serious
+     - Each sample finds its own locked vctrl with the loop open, closes
+       with the divider's first edge on the reference, and runs until its
+       mean phase moves less than 5 ps a window.
+     - phase_offset_mismatch in CI
+   * - 20
+     - A 230 MHz margin covers only a 13% loss after extraction.
+     - serious
+     - Each ring stage node keeps at least 20 fF of device capacitance,
+       printed by ``vco_bands``; the step cap is taken per corner.
+     - ``vco_bands`` figures stage_cap_min_ff and step_room_mhz; band_high
+       extracted (*not yet run*, the core is not drawn)
+   * - 21
+     - A fixed run end could cut off a late window, and an end 0.9 us after
+       lock cannot see lock fall.
+     - minor
+     - The window ends at most 15 us after en and the run 0.2 us later. Lock
+       must be high at the window's end.
+     - ``pll_lock``; ``tests/test_measure.py`` (lock that falls before the
+       window's end)
+   * - 22
+     - With lock never rising, the fallback window judged an open loop.
+     - minor
+     - No vctrl_v, spo_ps, ripple_mv or idd_ua is printed without a lock
+       time.
+     - ``tests/test_measure.py`` (records without lock)
+   * - 23
+     - Merged DAC units save nothing once the core is extracted.
+     - minor
+     - Only the pump's unit groups are merged.
+     - LVS of ``vco_core`` (*not yet run*, the core is not drawn)
+   * - 24
+     - While en was low the ibias pin sat at about 6 V.
+     - serious
+     - A standby switch sinks the 10 uA to vss while en is low, and every
+       bench's bias source is a kit PMOS mirror on its own supply.
+     - ``vco_bands`` figure ibias_standby_v at every corner; the operating
+       point of ``pll_lock`` (3.4 mV at tt) and of ``pll_locked`` at slow
+   * - 25
+     - The static phase offset grew with temperature, 186 ps at fast.
+     - serious
+     - The cause is charge lost at each pump pulse, not leakage (0.85 nA at
+       most, about 5 ps). Fixed as in finding 15.
+     - doc/failures/phase_offset_temperature.md; ``pll_lock`` row
+       phase_offset at every corner
+   * - 26
+     - Whole runs cost 61 to 80 minutes, with factoring 27% of the slow run.
+     - serious
+     - KLU, pump groups as m devices and the run's end after its window.
+     - ``pll_lock`` CPU times in the README (factoring 80 to 97 s a run)
+   * - 27
+     - vctrl ripple of 4.7 to 7.4 mV against the 5 mV stretch row.
+     - minor
+     - Printed as a stretch row, gates nothing.
+     - ``pll_lock`` row vctrl_ripple at every corner
+   * - 28
+     - CI's 90 minutes did not add up with 14 minute ``vco_bands`` runs.
+     - serious
+     - ``vco_bands`` brought to about 5 minutes, the circuit fault aimed at
+       ``cp_amp_loop``, CI's sum of measured CPU minutes kept in the README.
+     - The README's sum and the wall time of ``.ci/run``
+   * - 29
+     - A late but legal lock at slow would run past the time-out.
+     - serious
+     - The time-out (90 minutes) is sized from the slow corner's longest
+       legal run, about 58 minutes at the measured slow rate.
+     - The slow ``pll_lock`` run timed in the README
+   * - 30
+     - A ``pll_locked`` sample allowed 5 us after closing cannot finish in 20
+       minutes.
+     - serious
+     - At most 3.5 us after closing.
+     - phase_offset_mismatch in CI

@@ -24,46 +24,53 @@ ibias (10 uA) --> bias --> VCO floor and DAC unit, pump units, amplifier bias
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with
-estimated wire loads), from one `signoff run signoff/shale_lock.toml` inside
-`.ci/run` on a clean clone of commit 935bf07, started at 14:38 UTC on
-2026-12-24 (wall time 3426 s). The decks and blocks of the band and pump
-rows are unchanged since. Nothing is extracted yet and the model is not
-built. Mismatch rows give the range over their fixed-seed samples at
-typical.
+estimated wire loads). Nothing is extracted yet and the model is not built.
+The lock rows come from `signoff sim signoff/shale_lock.toml pll_lock
+--corner C`, started at 03:44 UTC on 2026-12-25 on the circuits and deck of
+911945c (doc/long_runs.md), the band rows from `signoff sim ... vco_bands
+--samples 0` at 03:50 to 03:58 UTC on the same circuits, and the pump rows
+from `signoff sim ... cp_amp_loop` at 03:08 UTC on the pump of eba0de8.
+`.ci/run` runs all of them again at every corner, with the mismatch
+samples.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| lock_typical, lock_time_typical, lock, lock_time, vctrl_at_lock, phase_offset, supply_current (pll_lock) | see signoff/pending | time-out | time-out | time-out | not measured: CI gives pll_lock 20 minutes (CPU time below) |
-| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.50 | 59.75 | 75.48 | met |
-| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 278.5 | 204.3 | 289.3 | met |
-| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.719 | 0.754 | 0.687 | met |
-| band_overlap_mismatch (8 samples) | at least 0.25 | 0.650 to 0.722 | | | met |
-| pump_amplifier_stability (cp_amp_loop.phase_margin_deg) | at least 45 deg | 88.2 | 86.7 | 90.6 | met |
-| phase_offset_mismatch (pll_locked.spo_ps, stretch) | at most 300 ps | time-out in CI; 131.17 with no mismatch (signoff sim, doc/long_runs.md) | | | samples not run |
+| lock_typical, lock (pll_lock.period_error_pct) | at most 0.1% | 0.0009 | 0.0015 | 0.0010 | met |
+| lock_time_typical, lock_time (pll_lock.lock_time_us) | at most 15 us | 8.81 | 8.81 | 7.91 | met |
+| vctrl_at_lock (pll_lock.vctrl_v) | 0.35 to 0.85 V | 0.628 | 0.558 | 0.650 | met |
+| phase_offset (pll_lock.spo_ps) | at most 200 ps | 48.9 | 20.3 | 44.1 | met |
+| supply_current (pll_lock.idd_ua, 105 uA of it the logic's estimate) | at most 600 uA | 395.2 | | | met |
+| vctrl_ripple (pll_lock.ripple_mv, stretch) | at most 5 mV | 4.37 | 5.82 | 3.98 | missed at slow |
+| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.50 | 59.74 | 75.47 | met |
+| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 332.0 | 242.7 | 349.3 | met |
+| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.620 | 0.659 | 0.589 | met |
+| pump_amplifier_stability (cp_amp_loop.phase_margin_deg) | at least 45 deg | 72.7 | 77.5 | 67.1 | met |
 
-The same vco_bands runs also printed the band step (11.5, 8.5 and 12.5 MHz
-at typical, slow and fast, and 11.6 to 14.3 MHz over the mismatch samples)
-and Kvco near mid-rail (83, 65 and 84 MHz/V). The step exceeds the plan's
-12.6 MHz in five of the eight mismatch samples. That figure is no row of
-the specification, but it eats into the vctrl room at lock that the model
-rows will judge.
+The project adds rows of its own, which gate CI like the specification's:
 
-The whole-loop runs beyond CI's time are recorded in doc/long_runs.md. None
-of pll_lock has finished yet. A run at typical with a looser time step,
-since reverted, went through the band search as planned (94, 183, 139,
-162, 150 and again 162 MHz, the k+1 step last) before it stopped with a
-step too small at 6.39 us.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| band_high_margin (coverage_high_mhz on the schematic) | at least 230 MHz | 332.0 | 242.7 | 349.3 |
+| band_step_room (2 x 0.14 V x Kvco less the largest step, from the same runs' figures) | at least 0 MHz | 7.15 | 5.63 | 7.17 |
+| ring_stage_capacitance (vco_bands.stage_cap_min_ff) | at least 20 fF | 27.7 | 28.8 | 26.4 |
+| pump_amplifier_error (cp_amp_loop.dump_error_mv) | at most 10 mV | 3.63 | 2.57 | 4.28 |
 
-The rows of the model, the logic bench, the reset test and the logic flow
-have no bench yet and stand in `signoff/pending`.
+The same vco_bands runs print the start-up time from en to the first
+clk_out edge (28.7, 37.0 and 21.5 ns) and the bias pin's voltage while en is
+low (3.4, 4.0 and 3.4 mV). pll_locked, which closes the loop from
+its own locked point without the search, gave spo_ps of 47.5, 29.1 and
+39.5 ps with no mismatch at tt, slow and fast (band 4, 7 and 4; signoff sim
+at 05:09 UTC for tt and slow and 04:52 UTC for fast on 2026-12-25). The
+mismatch rows band_overlap_mismatch and phase_offset_mismatch (stretch) are
+run only inside `.ci/run`.
 
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
-logic library and runs the main bench (pll_lock) at typical through
-sweeps/shale_lock_long.toml, which takes hours of one core (see CPU time);
-its figures are printed and its log stays in build/runs. The second runs the tests, which is also the
-test command that `.ci/run` calls.
+logic library and runs the main bench (pll_lock) at typical, which takes
+about 50 minutes of one core; its figures are printed and its log stays in
+build/runs. The second runs the tests, which is also the test command that
+`.ci/run` calls.
 
 ```
 python3 -m pip install -r requirements.txt && make pll_lock_tt
@@ -85,7 +92,8 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list
 | benches/ | ngspice decks and their post scripts |
 | shale_lock/ | Measurement code and the sizing script with its generated tables |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests and their inputs |
+| sweeps/ | Configurations for runs outside CI (the corner crossings) |
+| tests/ | pytest tests, their inputs and the planted faults |
 | doc/ | Design review table and design notes |
 
 ## Skipped and not yet built
@@ -98,39 +106,52 @@ missing stands in `signoff/pending`, which `.ci/run` prints. In short:
 - The VCO core is not drawn, so nothing is extracted, and the band rows
   judge the schematic. signoff/vco_core.limits.toml is copied from the locked
   limits but no configuration includes it yet.
-- The datasheet and the four planted faults are not built.
+- The datasheet is not built, and three of the four planted faults (the
+  model's, the layout's and the logic's) wait for their parts. The circuit
+  fault (a Miller capacitor drawn at a tenth of its side) is planted.
 - The supply current row adds the plan's 105 uA estimate for the logic,
   because the logic runs in d_cosim and draws no current there. The flow's
   power report will replace it.
-- The crossings outside CI (ss at 85 C, ff at 1.08 V and 85 C, ff at -40 C,
-  typical transistors with wcs and bcs passives) have not been run.
+- The crossings outside CI (`make -j5 crossings`: ss at 85 C, ff at 1.08 V
+  and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) were
+  run for cp_amp_loop and vco_bands only (doc/long_runs.md). band_low misses
+  at ff, 1.08 V and 85 C (87.7 MHz against 80), which is not mended yet.
 - No own script measures the kit's rules LU.b and the wide-metal spacing.
   signoff's DRC runs the kit's KLayout deck, which holds both rules, and the
   project keeps no second copy of a check that signoff makes.
 
 ## CPU time
 
-The whole macro holds 730 kit MOS devices, and ngspice spends about 8 ms in
-each Newton iteration evaluating their PSP models. The whole-loop decks
-therefore set reltol = 1e-3 for their own runs. ngspice also cuts trtol to
-1 in any circuit with XSPICE devices, and restoring 7 made pll_lock stop
-with a step too small, so pll_lock keeps trtol 1 (see
-doc/failures/pll_lock_cpu_time.md, which also gives the slices under every
-setting that was tried).
+The whole macro holds about 700 kit MOS devices, and ngspice spends over 90%
+of a whole-loop run evaluating their PSP models. The whole-loop decks run at
+reltol 1e-3 with the KLU solver, restore trtol 7 (ngspice cuts it to 1 in a
+circuit with XSPICE devices) and cap the step at 100 ps, without which the
+closed loop stops with a step too small (doc/failures/closing_stall.md).
+pll_lock ends 0.2 us after its figure window. Earlier settings and their
+times are in doc/failures/pll_lock_cpu_time.md and doc/long_runs.md.
 
-| Run | Settings | CPU time |
+| Run | Where | CPU time of one run |
 |---|---|---|
-| pll_lock, 1.2 us slice (1.0 us after en), tt, session of 05:00 UTC | reltol 1e-4 | 1231 s |
-| pll_lock, the same slice, same session | reltol 1e-3, trtol 1 (the deck's) | 525 s |
-| pll_lock, the same slice, 13:25 UTC, up to seven runs at once | reltol 1e-3, trtol 1 (the deck's) | 533 s |
-| pll_lock, whole 15.8 us run, tt, slow and fast, inside .ci/run of bdf1480 | reltol 1e-3, trtol 1 | over 11,700 s each, not finished when the session ended |
-| pll_lock, whole run, tt, signoff sim at 14:04 UTC | reltol 1e-3, xtrtol 7 | stopped with a step too small at 6.39 us after 3000 s |
-| pll_locked, 3 us, tt with no mismatch, signoff sim at 14:16 UTC, up to twelve runs at once | reltol 1e-4, trtol 7 (no XSPICE devices) | 3590 s |
+| pll_lock, tt, slow, fast | signoff sim at 03:44 UTC on 2026-12-25, seven ngspice runs on 8 cores | 3,016, 2,825 and 2,809 s |
+| pll_locked, tt, slow and fast, no mismatch | signoff sim at 05:09 UTC (tt, slow) and 04:52 UTC (fast) on 2026-12-25 | 11, 17 and 12 minutes of wall time on a lightly loaded machine (tt: 650 s of ngspice CPU) |
+| vco_bands, tt, slow, fast | signoff sim at 03:50 to 03:58 UTC on 2026-12-25 | 438, 377 and 496 s |
+| cp_amp_loop | signoff sim, 2026-12-25 | under 1 minute |
 
-All runs are of 2026-12-24. The slice projects to about two hours for the
-whole run, and the whole runs went on for longer than that, far beyond the
-20 minute budget of the plan. The circuit was not made coarser. CI
-therefore gives pll_lock the plan's 20 minutes and pll_locked the same, their rows
-stand in signoff/pending as time-outs, and the make targets pll_lock_tt,
-pll_lock_corners and pll_locked_samples run them in full through
-sweeps/shale_lock_long.toml; doc/long_runs.md records every such run.
+pll_lock takes 47 to 50 minutes a corner against the plan's 45, and
+vco_bands 6 to 8 minutes against its 5, because its divider load holds most
+of its devices (doc/failures/vco_bands_time_step.md). A pll_locked run stays
+inside the plan's 20 minutes, the slow one only just, because it searches
+three bands away from the typical one and settles 2.9 us after closing, so
+its time-out is 30 minutes. The slow corner's
+longest legal run (lock 12.8 us after en, run to 15.4 us) projects to about
+58 minutes at its measured rate, inside the 90 minute time-out.
+
+CI's sum at these times, in CPU minutes: pll_lock 3 x 50, pll_locked
+about 150 (ten samples and the typical run of about 11 each, slow 17, fast
+12), vco_bands 11 x 8, cp_amp_loop and its planted fault 6 x 1, about 400 in
+all, or about 50 minutes on 8 cores, with a pll_lock run of about 50
+minutes as the longest single run. The
+specification's aim of 30 minutes for the whole of CI is out of reach while
+the three whole-loop runs are in it. `.ci/run` prints its own wall time at
+its end. Its last measured run before the present benches, on a clean clone
+of 797c2ea, took 3,409 s with every whole-loop run cut off by its time-out.

@@ -45,3 +45,45 @@ runs at once beside up to four other ngspice runs on 8 cores.
 Every lock row is met at every corner, and the static phase offset is under
 the plan's 100 ps aim. Each run took 47 to 50 minutes of one core, a little
 over the plan's 45. vctrl_ripple (stretch) misses at slow.
+
+## Corner crossings, 2026-12-25
+
+cp_amp_loop and vco_bands of 51e2ad1 at the crossings of sweeps/crossings.toml,
+run at 04:46 UTC with `signoff sim sweeps/crossings.toml cp_amp_loop
+vco_bands --corner C --samples 0 -j 1`, five at once beside one other
+ngspice run. pll_locked, the third bench of `make crossings`, was not run at
+the crossings.
+
+| Crossing | coverage_low_mhz | coverage_high_mhz | overlap_min | step room left (MHz) | stage_cap_min_ff | phase_margin_deg | dump_error_mv | vco_bands CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs | 74.26 | 280.4 | 0.564 | 3.33 | 28.7 | 72.2 | 3.99 | 401 s |
+| ff, 1.08 V, 85 C, bcs | **87.71** | 372.5 | 0.592 | 9.14 | 26.8 | 66.1 | 4.57 | 526 s |
+| ff, 1.32 V, -40 C, bcs | 75.94 | 359.3 | 0.632 | 9.67 | 26.6 | 52.1 | 3.20 | 587 s |
+| tt, 1.2 V, 27 C, wcs | 73.01 | 320.1 | 0.587 | 5.21 | 28.7 | 78.2 | 3.63 | 478 s |
+| tt, 1.2 V, 27 C, bcs | 78.24 | 345.2 | 0.657 | 9.70 | 26.7 | 66.4 | 3.63 | 542 s |
+
+Every row holds at every crossing but band_low at ff, 1.08 V and 85 C,
+where band 0 reads 87.7 MHz at vctrl 0.35 V against the limit of 80 MHz.
+A current-starved stage's frequency goes roughly as its current over its
+load times its swing, so the same floor and V-to-I currents run faster at
+the low supply, and the fast, hot V-to-I already conducts well at 0.35 V.
+The floor sets 69.4 MHz there with vctrl at 0 V. The miss is not mended
+yet and stands in signoff/pending (band_low_ff_hot_low).
+
+## pll_locked, 2026-12-25
+
+pll_locked finds its own locked point with the loop open, closes from it
+and stops once its mean phase moves less than 5 ps a window. Runs with
+`signoff sim signoff/shale_lock.toml pll_locked --corner C --samples 0`, no
+mismatch, on the circuits of 911945c:
+
+| Started (UTC) | Corner | Band | spo_ps | vctrl_v | Settled after closing | Wall time |
+|---|---|---|---|---|---|---|
+| 04:52 | fast | 4 | 39.51 | 0.6495 | 2.0 us | 12 min 20 s (739 s of ngspice CPU) |
+| 05:09 | tt | 4 | 47.54 | 0.6279 | 1.6 us | about 11 min |
+| 05:09 | slow | 7, after a band step from 4 | 29.08 | 0.7095 | 2.9 us | 16 min 52 s |
+
+An earlier slow run of 03:33, held in band 4, found no vctrl for 160 MHz
+(142 MHz at 1.1 V), ran the whole 3.5 us and printed no spo_ps
+(doc/failures/pll_locked_band.md). The mismatch samples were not run
+outside CI.
