@@ -30,8 +30,9 @@ The lock rows come from `signoff sim signoff/shale_lock.toml pll_lock
 911945c (doc/long_runs.md), the band rows from `signoff sim ... vco_bands
 --samples 0` at 03:50 to 03:58 UTC on the same circuits, and the pump rows
 from `signoff sim ... cp_amp_loop` at 03:08 UTC on the pump of eba0de8.
-`.ci/run` runs all of them again at every corner, with the mismatch
-samples.
+`.ci/run` on a clean clone of e5d021c (started at 05:29 UTC on
+2026-12-25, wall time 3,180 s, SIGNOFF OPEN) ran all of them again and
+printed the same figures, with the mismatch samples below.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -60,9 +61,10 @@ clk_out edge (28.7, 37.0 and 21.5 ns) and the bias pin's voltage while en is
 low (3.4, 4.0 and 3.4 mV). pll_locked, which closes the loop from
 its own locked point without the search, gave spo_ps of 47.5, 29.1 and
 39.5 ps with no mismatch at tt, slow and fast (band 4, 7 and 4; signoff sim
-at 05:09 UTC for tt and slow and 04:52 UTC for fast on 2026-12-25). The
-mismatch rows band_overlap_mismatch and phase_offset_mismatch (stretch) are
-run only inside `.ci/run`.
+at 05:09 UTC for tt and slow and 04:52 UTC for fast on 2026-12-25). In the
+same `.ci/run`, band_overlap_mismatch gave 0.555 to 0.613 over its 8 samples
+(at least 0.25, met) and phase_offset_mismatch (stretch) 21.9 to 129.2 ps
+over its 10 samples (at most 300, met).
 
 ## Set-up
 
@@ -153,5 +155,7 @@ all, or about 50 minutes on 8 cores, with a pll_lock run of about 50
 minutes as the longest single run. The
 specification's aim of 30 minutes for the whole of CI is out of reach while
 the three whole-loop runs are in it. `.ci/run` prints its own wall time at
-its end. Its last measured run before the present benches, on a clean clone
-of 797c2ea, took 3,409 s with every whole-loop run cut off by its time-out.
+its end. On a clean clone of e5d021c it took 3,180 s (53 minutes) on 8
+cores with an empty HOME, against the specification's 30 minute aim and
+CI's limit of 120, and its pll_lock runs took 3,143, 2,947 and 2,977 s of
+ngspice analysis time at tt, slow and fast with the machine fully loaded.

@@ -87,3 +87,13 @@ An earlier slow run of 03:33, held in band 4, found no vctrl for 160 MHz
 (142 MHz at 1.1 V), ran the whole 3.5 us and printed no spo_ps
 (doc/failures/pll_locked_band.md). The mismatch samples were not run
 outside CI.
+
+## Inside .ci/run, 2026-12-25
+
+`.ci/run` on a clean clone of e5d021c, started at 05:29 UTC, empty HOME,
+ended SIGNOFF OPEN with 119 tests passed in 3,180 s of wall time. Its
+pll_lock figures equal those of the 03:44 UTC runs above, with 3,143, 2,947
+and 2,977 s of analysis time at tt, slow and fast on a fully loaded
+machine. The ten pll_locked samples at tt gave spo_ps from 21.9 to 129.2 ps,
+each in 12 to 21 minutes of wall time, and the eight vco_bands samples an
+overlap_min of 0.555 to 0.613.
