@@ -141,10 +141,11 @@ times are in doc/failures/pll_lock_cpu_time.md and doc/long_runs.md.
 
 pll_lock takes 47 to 50 minutes a corner against the plan's 45, and
 vco_bands 6 to 8 minutes against its 5, because its divider load holds most
-of its devices (doc/failures/vco_bands_time_step.md). A pll_locked run stays
-inside the plan's 20 minutes, the slow one only just, because it searches
-three bands away from the typical one and settles 2.9 us after closing, so
-its time-out is 30 minutes. The slow corner's
+of its devices (doc/failures/vco_bands_time_step.md). A pll_locked run takes
+11 to 17 minutes on a lightly loaded machine, the slow one longest because
+it searches three bands away from the typical one and settles 2.9 us after
+closing. Under CI's full load the typical mismatch samples took 12 to 21
+minutes, one of them over the plan's 20, so the time-out is 30 minutes. The slow corner's
 longest legal run (lock 12.8 us after en, run to 15.4 us) projects to about
 58 minutes at its measured rate, inside the 90 minute time-out.
 
