@@ -110,7 +110,7 @@ let band = band_start
 let band_code_now = band_start
 let band_steps = 0
 let trial_in_band = 0
-let band_step_hz = 12e6 ; band step at typical and slow (vco_bands)
+let band_step_hz = 12e6 ; near the largest band step at slow, 11.9 MHz (vco_bands)
 
 * OPEN-LOOP SEARCH FOR 160 MHZ
 * Every trial is a fresh run at its own vctrl, and the sample keeps its

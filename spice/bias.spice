@@ -10,7 +10,7 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * current then goes to vss through the standby sink, so the pin stays inside
 * the supply whatever the source's compliance.
 xinsw ibias en ndiode vss sg13_lv_nmos w=2u l=0.13u ; about 20 mV drop at 10 uA
-xinsink ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; standby sink, pin near 20 mV at 10 uA
+xinsink ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; standby sink, pin at 3 to 5 mV at 10 uA (vco_bands ibias_standby_v)
 xindiode ndiode ndiode vss vss sg13_lv_nmos w=10u l=2u ng=10 ; 1 uA a 1 um finger, vgs 0.32 V and gm/ID 15, nmos_gmid.csv
 xinoff ndiode enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import spoil
 from shale_lock.measure import (MeasureError, band_overlap, crossings, figure_window_end,
                                 first_crossing, lock_time, mean_period, peak_to_peak, phase_offset,
                                 read_columns, window_mean)
@@ -536,21 +537,6 @@ def test_lock_post_takes_levels_from_supply(tmp_path):
     result, figures = run_post("pll_lock_post.py", tmp_path, vdd="3.0")
     assert result.returncode != 0
     assert figures == {}
-
-
-def spoil(path, how):
-    """Remove, empty, cut short or garble a written wrdata file."""
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_text("")
-    elif how == "truncated":
-        path.write_text(path.read_text()[:-30])
-    else:
-        lines = path.read_text().splitlines(keepends=True)
-        middle = len(lines) // 2
-        lines[middle] = lines[middle].replace("e-0", "e-O", 1)
-        path.write_text("".join(lines))
 
 
 @pytest.mark.parametrize("name", ["pll_lock_slow.txt", "pll_lock_window.txt"])

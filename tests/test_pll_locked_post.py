@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import spoil
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 CLOSING = 255e-9
@@ -177,29 +179,10 @@ def test_fails_on_wrong_supply(tmp_path):
     assert figures == {}
 
 
-def spoil(path, how):
-    """Remove, empty, cut short, garble or drop a column of a written file."""
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_text("")
-    elif how == "truncated":
-        path.write_text(path.read_text()[:-30])
-    elif how == "no_column":
-        lines = path.read_text().splitlines(keepends=True)
-        lines[0] = lines[0].replace("pfd_en", "pfd_xx")
-        path.write_text("".join(lines))
-    else:
-        lines = path.read_text().splitlines(keepends=True)
-        middle = len(lines) // 2
-        lines[middle] = lines[middle].replace("e-0", "e-O", 1)
-        path.write_text("".join(lines))
-
-
 @pytest.mark.parametrize("how", ["missing", "empty", "truncated", "garbled", "no_column"])
 def test_fails_on_bad_file(tmp_path, how):
     write_run(window_file(tmp_path), windows(150e-12, 150e-12))
-    spoil(window_file(tmp_path), how)
+    spoil(window_file(tmp_path), how, column="pfd_en")
     result, figures = run_post(tmp_path)
     assert result.returncode != 0
     assert figures == {}
