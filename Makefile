@@ -6,10 +6,17 @@ NGSPICE ?= ngspice
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
+GDS := build/gds/vco_core.gds
 
 .PHONY: all lint clean pll_lock_tt pll_lock_corners pll_locked_samples crossings
 
-all: $(COSIM_LIB)
+all: $(COSIM_LIB) $(GDS)
+
+# DRAWN CORE
+# The kit's PCells draw the devices, so the script needs the kit's KLayout
+# Python library as well as gdstk.
+$(GDS): layout/vco_core.py
+	python3 layout/vco_core.py
 
 # D_COSIM LIBRARY
 # vlnggen names its output after the first source ending in .v, so it is given a .v link to the
@@ -42,21 +49,21 @@ lint:
 SIM = mkdir -p build/runs && signoff sim $(1) --out build/runs/$@ 2>&1 | tee build/runs/$@.log
 CROSSINGS := ss_hot ff_hot_low ff_cold tt_wcs tt_bcs
 
-pll_lock_tt: $(COSIM_LIB)
+pll_lock_tt: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_lock --corner tt)
 
-pll_lock_corners: $(COSIM_LIB)
+pll_lock_corners: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_lock)
 
-pll_locked_samples: $(COSIM_LIB)
+pll_locked_samples: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_locked)
 
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out; `make -j5 crossings` runs the five at once
 crossings: $(CROSSINGS:%=crossing_%)
 
-crossing_%: $(COSIM_LIB)
+crossing_%: $(COSIM_LIB) $(GDS)
 	$(call SIM,sweeps/crossings.toml cp_amp_loop vco_bands pll_locked --corner $* --samples 0 -j 1)
 
 clean:
-	rm -rf $(COSIM_DIR) build/calib_test
+	rm -rf $(COSIM_DIR) build/calib_test build/gds

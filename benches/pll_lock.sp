@@ -35,7 +35,9 @@ cband1 band1 0 20f
 cband2 band2 0 20f
 cband3 band3 0 20f
 
-.option klu
+* With the extracted core, KLU's default pivot threshold (1e-3) leaves the
+* operating point singular (vco_floor and the PSP noise nodes), and 0.1 finds it.
+.option klu pivrel=0.1
 
 .control
 set num_threads=1

@@ -94,7 +94,9 @@ cwire_vc1 vc1 0 10f
 * its balanced point and oscillates from t = 0.
 .ic v(vctrl)={vctrl_start} v(vc1)={vctrl_start} v(xvco.r1)=0
 
-.option klu
+* With the extracted core, KLU's default pivot threshold (1e-3) leaves the
+* operating point singular (vco_floor and the PSP noise nodes), and 0.1 finds it.
+.option klu pivrel=0.1
 
 .control
 set num_threads=1

@@ -50,7 +50,9 @@ iprobe3 0 xvco.r3 dc 0 ac 0
 iprobe4 0 xvco.r4 dc 0 ac 0
 iprobe5 0 xvco.r5 dc 0 ac 0
 
-.option klu
+* With the extracted core, KLU's default pivot threshold (1e-3) leaves the
+* operating point singular (vco_floor and the PSP noise nodes), and 0.1 finds it.
+.option klu pivrel=0.1
 
 .control
 set num_threads=1

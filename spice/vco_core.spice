@@ -5,10 +5,10 @@ xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic only, smallest devices
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * FLOOR
-* bias sources 4.2 uA into vco_floor, and the floor copies it 10:4.
+* bias sources 3.3 uA into vco_floor, and the floor copies it 10:4.
 xfdiode vco_floor vco_floor vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 1 uA/um, vgs 0.30 V, nmos_gmid.csv
 xfoff vco_floor enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
-xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 10.5 uA, 65 MHz with vctrl at 0 V at tt (vco_bands)
+xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 8.3 uA, 54 MHz with vctrl at 0 V at tt (vco_bands)
 
 * V-TO-I
 * The rppd degeneration sets most of the gain and keeps it close to linear.
@@ -65,31 +65,31 @@ xps1 ps1 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; copy of the summing diode
 xpi1 r1 r5 ps1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; 2:1 over the NMOS for equal edges
 xni1 r1 r5 ns1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xns1 ns1 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ; copy of the NMOS starve diode
-xc1 r1 vss cap_cmim w=2.5u l=2.5u ; 9.8 fF
+xc1 vss r1 cap_cmim w=2.5u l=2.5u ; 9.8 fF, top plate on vss so that the node is the Metal5 plate under it
 
 xps2 ps2 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xpi2 r2 r1 ps2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xni2 r2 r1 ns2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xns2 ns2 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-xc2 r2 vss cap_cmim w=2.5u l=2.5u
+xc2 vss r2 cap_cmim w=2.5u l=2.5u
 
 xps3 ps3 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xpi3 r3 r2 ps3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xni3 r3 r2 ns3 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xns3 ns3 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-xc3 r3 vss cap_cmim w=2.5u l=2.5u
+xc3 vss r3 cap_cmim w=2.5u l=2.5u
 
 xps4 ps4 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xpi4 r4 r3 ps4 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xni4 r4 r3 ns4 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xns4 ns4 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-xc4 r4 vss cap_cmim w=2.5u l=2.5u
+xc4 vss r4 cap_cmim w=2.5u l=2.5u
 
 xps5 ps5 sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xpi5 r5 r4 ps5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xni5 r5 r4 ns5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xns5 ns5 nst vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-xc5 r5 vss cap_cmim w=2.5u l=2.5u
+xc5 vss r5 cap_cmim w=2.5u l=2.5u
 
 * STOP STATE
 * With en low the starving devices are off and these pulls hold every node

@@ -1,0 +1,36 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The drawn core's band bench repeats the bias chain of spice/bias.spice and
+# the output buffer's first stage, because neither block is drawn.
+COPIES = [
+    ("spice/bias.spice", ["xinsw", "xindiode", "xpref", "xpdiode", "xunit", "xfloor"]),
+    ("spice/out_buffer.spice", ["xrn", "xrp"]),
+]
+
+
+def devices(path):
+    """Instance name to its model and size parameters, comments dropped."""
+    table = {}
+    for line in (ROOT / path).read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        sizes = sorted(word for word in words if re.match(r"(w|l|ng|m)=", word))
+        model = [word for word in words if "=" not in word][-1]
+        table[words[0]] = (model, sizes)
+    return table
+
+
+@pytest.mark.parametrize("source,names", COPIES)
+def test_core_bench_repeats_the_sizes(source, names):
+    block = devices(source)
+    bench = devices("benches/vco_core_bands.sp")
+    for name in names:
+        assert name in bench, f"{name} missing from benches/vco_core_bands.sp"
+        assert bench[name] == block[name], f"{name} differs from {source}"
