@@ -35,9 +35,12 @@ cband1 band1 0 20f
 cband2 band2 0 20f
 cband3 band3 0 20f
 
-* With the extracted core, KLU's default pivot threshold (1e-3) leaves the
-* operating point singular (vco_floor and the PSP noise nodes), and 0.1 finds it.
-.option klu pivrel=0.1
+* The extracted core's operating point fails with KLU's default pivot
+* threshold, and at the slow corner also without KLU. A pivot threshold of
+* 0.1 and 1e12 ohm from every node to ground find it; the shunt draws 0.6 pA
+* at mid-rail, a millionth of the pump current
+* (doc/failures/extracted_operating_point.md).
+.option klu pivrel=0.1 rshunt=1e12
 
 .control
 set num_threads=1

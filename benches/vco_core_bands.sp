@@ -41,8 +41,8 @@ xrn restored vco_out vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrp restored vco_out vdd vdd sg13_lv_pmos w=1u l=0.13u
 cnext restored vss 5f ; the taper's first gates
 
-* KLU with the pivot threshold of the other decks
-.option klu pivrel=0.1
+* KLU with the pivot threshold and shunt of the other decks
+.option klu pivrel=0.1 rshunt=1e12
 
 .control
 set num_threads=1

@@ -48,7 +48,8 @@ list (``signoff/pending``).
        slows below 1 MHz and a 64-cycle watchdog never fires, so lock stays
        high.
      - serious
-     - The floor keeps the ring at 50 MHz or more. The VCO-domain watchdog
+     - The floor keeps the ring at about 45 MHz or more with vctrl at 0 V
+       (f_vctrl0_mhz of ``vco_bands``, lowest at slow). The VCO-domain watchdog
        resets the sequencer and lock asynchronously, and returning reference
        edges release it.
      - ``tests/test_calib_cosim.py`` (reference stopped while locked);
@@ -152,7 +153,8 @@ Three more cases were found by reading the plan and the specification.
      - The project's own ``vco_core`` configuration gets rows for
        coverage_low_mhz (max 80) and overlap_min (min 0.25) on the
        extracted core at every corner, beside the locked band_high row.
-     - Not built yet: the core is not drawn (pending list)
+     - ``signoff run signoff/vco_core.toml`` on the extracted core, rows
+       band_low_extracted and band_overlap_extracted at tt, slow and fast
 
 Whole-loop bench, budgets and bias
 ----------------------------------
@@ -240,7 +242,8 @@ doc/long_runs.md and the README.
      - Each ring stage node keeps at least 20 fF of device capacitance,
        printed by ``vco_bands``; the step cap is taken per corner.
      - ``vco_bands`` figures stage_cap_min_ff and step_room_mhz; band_high
-       extracted (*not yet run*, the core is not drawn)
+       on the extracted core in ``signoff/vco_core.toml``, 228.6 MHz at slow
+       (doc/long_runs.md)
    * - 21
      - A fixed run end could cut off a late window, and an end 0.9 us after
        lock cannot see lock fall.
@@ -259,7 +262,8 @@ doc/long_runs.md and the README.
      - Merged DAC units save nothing once the core is extracted.
      - minor
      - Only the pump's unit groups are merged.
-     - LVS of ``vco_core`` (*not yet run*, the core is not drawn)
+     - LVS of ``vco_core`` in ``signoff run signoff/vco_core.toml``, which
+       matches 16 DAC unit devices of the schematic
    * - 24
      - While en was low the ibias pin sat at about 6 V.
      - serious

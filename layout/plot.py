@@ -1,5 +1,3 @@
-"""Renders the drawn core to doc/vco_core_layout.png with the kit's layer colours."""
-
 import os
 
 import klayout.lay as lay

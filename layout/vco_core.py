@@ -1,5 +1,3 @@
-"""Draws vco_core with its band DAC into build/gds/vco_core.gds."""
-
 import os
 import sys
 
@@ -223,7 +221,7 @@ def rails(b, y, ntap=False):
         x += 2.0
 
 
-def to_rail(b, x, y, rail_y, level=3):
+def to_rail(b, x, y, rail_y):
     """A source strip to a supply rail's Metal2 through Via1, Via2 and a Metal3 line."""
     b.pad(x, y)
     b.via(2, x, y)
@@ -387,10 +385,8 @@ def ring(b, cells):
         b.box(METAL1, nd.strip(1) - 0.08, nd.top, nd.strip(1) + 0.08, Y_NST)
 
     # nst pull-down in the first diode column, sum pull-up in the second
-    xa = 2 * PITCH + 2.2
-    d = stop_device(b, cells, "nmos", xa, 0.5, Y_ENB, Y_NST)
-    xb = 4 * PITCH + 2.2
-    d = stop_device(b, cells, "pmos", xb, 1, Y_EN, Y_SUM)
+    stop_device(b, cells, "nmos", 2 * PITCH + 2.2, 0.5, Y_ENB, Y_NST)
+    stop_device(b, cells, "pmos", 4 * PITCH + 2.2, 1, Y_EN, Y_SUM)
 
     # tap inverter and enable inverter
     x = MISC_COLUMN * PITCH
