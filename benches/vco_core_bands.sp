@@ -15,7 +15,7 @@ xinsw ibias vdd ndiode vss sg13_lv_nmos w=2u l=0.13u
 xindiode ndiode ndiode vss vss sg13_lv_nmos w=10u l=2u ng=10
 xpref pdiode ndiode vss vss sg13_lv_nmos w=4u l=2u ng=4
 xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4
-xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=2.8u l=2u ng=2
+xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=3u l=2u ng=2
 xfloor vco_floor pdiode vdd vdd sg13_lv_pmos w=3.3u l=2u ng=4
 
 * ENABLE AND CONTROL

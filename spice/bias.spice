@@ -26,6 +26,6 @@ xpoff pdiode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; static pull, smallest devi
 * vco_floor and vco_unit source current into NMOS diodes inside vco_core.
 xicpdn icp_dn pdiode vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; sources 1 uA
 xiamp iamp pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ; sources 4 uA
-xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=2.8u l=2u ng=2 ; sources 2.8 uA, the DAC unit, sized for band 15 on the slow corner (vco_bands)
+xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=3u l=2u ng=2 ; sources 3 uA, the DAC unit, sized for band 15 of the extracted core on the slow corner (vco_bands)
 xfloor vco_floor pdiode vdd vdd sg13_lv_pmos w=3.3u l=2u ng=4 ; sources 3.3 uA, the floor reference, sized between band 0 at 0.35 V on ff at 1.08 V and 85 C and band 15 on the slow corner (vco_bands)
 .ends

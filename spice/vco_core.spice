@@ -19,12 +19,12 @@ xvi vi vctrl vdeg vss sg13_lv_nmos w=4u l=1u ; 0.2 to 3 uA/um, gm/ID 12 to 18, n
 xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, 82 MHz/V at mid-rail at tt (vco_bands)
 
 * BAND DAC
-* bias sources 2.8 uA into vco_unit. Each unit copies it 1:1 and is 12 to
-* 16 MHz at tt, so band 15 reaches 240 MHz at 0.85 V on the slow corner. The
+* bias sources 3 uA into vco_unit. Each unit copies it 1:1, so band 15 of
+* the extracted core reaches 236 MHz at 0.85 V on the slow corner. The
 * switches are in the drains so that the unit gates stay settled while the
 * code changes. A code change still kicks vco_unit through the unit drains,
 * and the band frequency then settles with a time constant of several ns.
-xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 1.4 uA/um, vgs 0.32 V, nmos_gmid.csv
+xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 1.5 uA/um, vgs 0.32 V, nmos_gmid.csv
 xuoff vco_unit enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 xsw0 sum band0 d0 vss sg13_lv_nmos w=1u l=0.13u ; below 10 mV drop at one unit
 xsw1 sum band1 d1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; switch width follows the bit weight

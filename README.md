@@ -66,6 +66,39 @@ same `.ci/run`, band_overlap_mismatch gave 0.555 to 0.613 over its 8 samples
 (at least 0.25, met) and phase_offset_mismatch (stretch) 21.9 to 129.2 ps
 over its 10 samples (at most 300, met).
 
+## Drawn core
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The VCO core with its band DAC is drawn by `layout/vco_core.py`, a short
+gdstk script that places the kit's own PCells (drawn once through KLayout's
+Python module) and wires them, and `layout/plot.py` renders the picture
+above. `make` writes build/gds/vco_core.gds, which is never committed. The
+core measures about 81 um by 35 um (2,871 um2).
+
+- The five ring stages are identical columns. Each holds its starving PMOS,
+  its inverter, its NMOS starving device and its stop pull, with the
+  stage's 2.5 um MIM capacitor above it on Metal5 and TopMetal1.
+- The PMOS starving devices and the summing diode form one row. The diode
+  and its NMOS-side copy are each split into halves placed symmetrically
+  among the five stage copies, with a dummy at each end, and the NMOS
+  starving row repeats this with the NMOS diode.
+- The 16 DAC units (the diode and 15 units) sit in one row in the
+  common-centroid order 3 2 3 1 3 2 3 D 0 3 2 3 1 3 2 3, with a dummy at
+  each end, above the four switches and the floor mirror.
+- Substrate and well ties run along every supply rail.
+
+`signoff run signoff/vco_core.toml` runs the kit's DRC, LVS and the
+extraction on it, and band_high with the project's rows band_low_extracted
+and band_overlap_extracted on the extracted core at every corner. Its band
+bench (`benches/vco_core_bands.sp`) drives the core alone from a copy of the
+bias block's current chain and loads it with the output buffer's first
+stage, because those blocks are not drawn; a test keeps the copied sizes
+equal to the blocks'. In `signoff/shale_lock.toml` the core has its layout
+key, so vco_bands and the whole-loop benches simulate the extracted core.
+The project keeps no own script for the kit's rules LU.b and the wide-metal
+spacing, which the kit's KLayout deck run by signoff holds.
+
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
