@@ -2,7 +2,7 @@ Shale-lock loop from its own locked point, N = 16
 * The calibration logic is left out: its outputs are held at the values it
 * leaves at lock and reach the blocks through kit buffers, as in the macro.
 .csparam vddc = {vdd}
-.param band_code = 4 ; the band pll_lock picks at typical (doc/long_runs.md, 03:44 UTC run)
+.param band_code = 5 ; the band pll_lock picks at typical with the core extracted (.ci/run of 93878be, doc/long_runs.md)
 .csparam band_start = {band_code}
 .param vctrl_start = 0.64 ; first guess, then each trial's vctrl
 .csparam vctrl_guess = {vctrl_start}

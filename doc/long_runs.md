@@ -97,3 +97,73 @@ and 2,977 s of analysis time at tt, slow and fast on a fully loaded
 machine. The ten pll_locked samples at tt gave spo_ps from 21.9 to 129.2 ps,
 each in 12 to 21 minutes of wall time, and the eight vco_bands samples an
 overlap_min of 0.555 to 0.613.
+
+## pll_locked at the crossings, 2026-12-25
+
+`signoff sim sweeps/crossings.toml pll_locked --corner C --samples 0 -j 1`,
+started at 07:16 UTC, five runs at once, on the schematic circuits of
+0dc8a8c (floor reference 4.2 uA, DAC unit 2.8 uA, core not yet drawn). Each
+settled and printed its figures after 10 to 14 minutes of wall time.
+
+| Crossing | Band | vctrl_v | spo_ps | Settled after closing |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs | 4 | 0.819 | 7.92 | 2.4 us |
+| ff, 1.08 V, 85 C, bcs | 4 | 0.387 | 9.63 | 1.6 us |
+| ff, 1.32 V, -40 C, bcs | 4 | 0.585 | 26.77 | 1.8 us |
+| tt, 1.2 V, 27 C, wcs | 4 | 0.711 | 61.01 | 1.6 us |
+| tt, 1.2 V, 27 C, bcs | 4 | 0.552 | 47.14 | 1.6 us |
+
+The circuits changed afterwards (floor, DAC unit, drawn core), so these
+figures are not those of the present macro. A second set on the extracted
+core, started at 08:54 UTC with `make crossing_ff_hot_low crossing_ss_hot`,
+was stopped at 09:12 UTC when the DAC unit changed, before it printed.
+
+## The drawn core, 2026-12-25
+
+`signoff run signoff/vco_core.toml`, one run each, while the core and its
+band bench were built:
+
+| Finished (UTC) | Layout and bench | Result |
+|---|---|---|
+| 07:36 | first layout, band rows on vco_bands with the bias, buffer and divider | DRC, LVS and extraction pass; band rows not measured, because the bench holds blocks that are not drawn |
+| 08:09 | benches/vco_core_bands.sp, ideal 4 uA into the bias copy | no figure: the deck did not save v(vdd), so no half-supply level (fixed) |
+| 08:21 | first layout | band_high 209.1 MHz at slow, band_low at most 54.7 MHz, overlap_min -0.13 at fast: bands out of order (doc/failures/dac_track_coupling.md) |
+| 08:27 | second layout, bias chain copied in full | band_high 228.6 MHz at slow, band_low at most 66.1 MHz, overlap_min at least 0.512; met |
+| 08:32 | the same, with the layout fault | SIGNOFF PASS, the fault caught by LVS |
+| 09:17 | DAC unit 3 uA | band_high 236.2 MHz at slow, band_low at most 66.1 MHz, overlap_min at least 0.494; SIGNOFF PASS |
+
+vco_bands in `signoff/shale_lock.toml` (bias, buffer and divider from their
+schematics, with the core extracted), `signoff sim ... vco_bands --samples
+0`, against the schematic runs of 07:32 to 07:42 UTC on the same circuits
+(floor 3.3 uA, DAC unit 2.8 uA):
+
+| Corner | coverage_low_mhz, schematic to extracted | coverage_high_mhz, schematic to extracted | stage_cap_min_ff, schematic to extracted |
+|---|---|---|---|
+| tt (08:28) | 64.06 to 64.43 (+0.6%) | 322.8 to 320.7 (-0.7%) | 27.5 to 30.3 |
+| slow (08:52) | 50.19 to 49.00 (-2.4%) | 236.0 to 228.5 (-3.2%) | 28.8 to 31.5 |
+| fast (08:28) | 65.09 to 66.09 (+1.5%) | 338.8 to 346.1 (+2.2%) | 26.3 to 29.2 |
+
+The extracted ring nodes carry 5.4 to 11.0 fF of wiring, but the drawn
+drains share diffusion, so their junctions are smaller than the schematic's
+estimate, and the two nearly cancel. The slow run of 08:28 failed its operating
+point and ran again at 08:52 with the node shunt
+(doc/failures/extracted_operating_point.md). band_high_margin (at least
+230 MHz) then missed at slow, so the DAC unit went from 2.8 to 3 uA. With
+it, at 09:13 UTC: coverage_high_mhz 331.8, 236.4 and 359.3 MHz at tt, slow
+and fast, coverage_low_mhz 64.4, 49.0 and 66.1 MHz, overlap_min 0.574,
+0.626 and 0.485, step_room_left_mhz 5.69, 4.90 and 3.48, and f_vctrl0_mhz
+54.2, 45.5 and 51.6 MHz.
+
+Whole-loop runs on the extracted core with the 2.8 uA unit, `signoff sim
+signoff/shale_lock.toml pll_locked --corner C --samples 0`, started at 08:28
+(tt) and 08:54 UTC (slow, fast):
+
+| Corner | Band | vctrl_v | spo_ps | Settled after closing |
+|---|---|---|---|---|
+| tt | 4 | 0.750 | 48.71 | 3.0 us |
+| slow | 8 | 0.741 | 20.49 | 2.7 us |
+| fast | 4 | 0.735 | 52.59 | 1.8 us |
+
+pll_lock at tt, slow and fast on the same circuits started at 08:28 UTC
+(slow again at 08:52 after its operating point failed) and was stopped at
+09:12 UTC, before any printed, when the DAC unit changed.
