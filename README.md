@@ -23,48 +23,61 @@ ibias (10 uA) --> bias --> VCO floor and DAC unit, pump units, amplifier bias
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with
-estimated wire loads). Nothing is extracted yet and the model is not built.
-The lock rows come from `signoff sim signoff/shale_lock.toml pll_lock
---corner C`, started at 03:44 UTC on 2026-12-25 on the circuits and deck of
-911945c (doc/long_runs.md), the band rows from `signoff sim ... vco_bands
---samples 0` at 03:50 to 03:58 UTC on the same circuits, and the pump rows
-from `signoff sim ... cp_amp_loop` at 03:08 UTC on the pump of eba0de8.
-`.ci/run` on a clean clone of e5d021c (started at 05:29 UTC on
-2026-12-25, wall time 3,180 s, SIGNOFF OPEN) ran all of them again and
-printed the same figures, with the mismatch samples below.
+The VCO core is drawn and every run below simulates it extracted (Magic's
+netlist with its wiring capacitance), with the other blocks from their
+hand-written schematics and their estimated wire loads. The model is not
+built. Every figure below comes from `.ci/run` on a clean clone of 93878be,
+started at 09:23 UTC on 2026-12-25 with an empty HOME, which ended SIGNOFF
+OPEN for signoff/shale_lock.toml and SIGNOFF PASS for signoff/vco_core.toml
+in 4,728 s of wall time.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| lock_typical, lock (pll_lock.period_error_pct) | at most 0.1% | 0.0009 | 0.0015 | 0.0010 | met |
-| lock_time_typical, lock_time (pll_lock.lock_time_us) | at most 15 us | 8.81 | 8.81 | 7.91 | met |
-| vctrl_at_lock (pll_lock.vctrl_v) | 0.35 to 0.85 V | 0.628 | 0.558 | 0.650 | met |
-| phase_offset (pll_lock.spo_ps) | at most 200 ps | 48.9 | 20.3 | 44.1 | met |
-| supply_current (pll_lock.idd_ua, 105 uA of it the logic's estimate) | at most 600 uA | 395.2 | | | met |
-| vctrl_ripple (pll_lock.ripple_mv, stretch) | at most 5 mV | 4.37 | 5.82 | 3.98 | missed at slow |
-| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 75.50 | 59.74 | 75.47 | met |
-| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 332.0 | 242.7 | 349.3 | met |
-| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.620 | 0.659 | 0.589 | met |
+| lock_typical, lock (pll_lock.period_error_pct) | at most 0.1% | 0.0028 | 0.0006 | 0.0015 | met |
+| lock_time_typical, lock_time (pll_lock.lock_time_us) | at most 15 us | 9.71 | 9.71 | 8.81 | met |
+| vctrl_at_lock (pll_lock.vctrl_v) | 0.35 to 0.85 V | 0.522 | 0.503 | 0.695 | met |
+| phase_offset (pll_lock.spo_ps) | at most 200 ps | 33.9 | 19.1 | 52.0 | met |
+| supply_current (pll_lock.idd_ua, 105 uA of it the logic's estimate) | at most 600 uA | 395.0 | | | met |
+| vctrl_ripple (pll_lock.ripple_mv, stretch) | at most 5 mV | 5.11 | 6.04 | 4.36 | missed at tt and slow |
+| band_low (vco_bands.coverage_low_mhz) | at most 80 MHz | 64.4 | 49.0 | 66.1 | met |
+| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 331.8 | 236.4 | 359.3 | met |
+| band_overlap (vco_bands.overlap_min) | at least 0.25 | 0.574 | 0.626 | 0.485 | met |
 | pump_amplifier_stability (cp_amp_loop.phase_margin_deg) | at least 45 deg | 72.7 | 77.5 | 67.1 | met |
 
-The project adds rows of its own, which gate CI like the specification's:
+pll_lock picked band 5, 9 and 4 at tt, slow and fast. In the same run,
+band_overlap_mismatch gave 0.429 to 0.600 over its 8 samples (at least
+0.25, met). phase_offset_mismatch (stretch) printed no figure: 8 of its 10
+pll_locked samples gave 14.2 to 110.0 ps, and two did not settle within
+3.5 us, because they started in band 4 near the top of the vctrl range
+while pll_lock now picks band 5 at typical. pll_locked starts in band 5
+from 23f4393 on.
+
+The drawn core's own configuration (signoff/vco_core.toml) judges its
+DRC, LVS and these rows on the extracted core alone:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| band_high_margin (coverage_high_mhz on the schematic) | at least 230 MHz | 332.0 | 242.7 | 349.3 |
-| band_step_room (2 x 0.14 V x Kvco less the largest step, from the same runs' figures) | at least 0 MHz | 7.15 | 5.63 | 7.17 |
-| ring_stage_capacitance (vco_bands.stage_cap_min_ff) | at least 20 fF | 27.7 | 28.8 | 26.4 |
+| band_high (vco_bands.coverage_high_mhz) | at least 200 MHz | 331.2 | 236.2 | 358.8 |
+| band_low_extracted (vco_bands.coverage_low_mhz) | at most 80 MHz | 64.4 | 49.0 | 66.1 |
+| band_overlap_extracted (vco_bands.overlap_min) | at least 0.25 | 0.576 | 0.628 | 0.494 |
+
+Its band bench is benches/vco_core_bands.sp, named vco_bands there as the
+locked row asks.
+
+The project adds rows of its own to signoff/shale_lock.toml, which gate CI
+like the specification's:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| band_high_margin (coverage_high_mhz, now on the extracted core) | at least 230 MHz | 331.8 | 236.4 | 359.3 |
+| band_step_room (2 x 0.14 V x Kvco less the largest step, from the same runs' figures) | at least 0 MHz | 5.69 | 4.90 | 3.48 |
+| ring_stage_capacitance (vco_bands.stage_cap_min_ff, now with wiring) | at least 20 fF | 30.3 | 31.5 | 29.2 |
 | pump_amplifier_error (cp_amp_loop.dump_error_mv) | at most 10 mV | 3.63 | 2.57 | 4.28 |
 
 The same vco_bands runs print the start-up time from en to the first
-clk_out edge (28.7, 37.0 and 21.5 ns) and the bias pin's voltage while en is
-low (3.4, 4.0 and 3.4 mV). pll_locked, which closes the loop from
-its own locked point without the search, gave spo_ps of 47.5, 29.1 and
-39.5 ps with no mismatch at tt, slow and fast (band 4, 7 and 4; signoff sim
-at 05:09 UTC for tt and slow and 04:52 UTC for fast on 2026-12-25). In the
-same `.ci/run`, band_overlap_mismatch gave 0.555 to 0.613 over its 8 samples
-(at least 0.25, met) and phase_offset_mismatch (stretch) 21.9 to 129.2 ps
-over its 10 samples (at most 300, met).
+clk_out edge (31.4, 42.3 and 23.0 ns), the bias pin's voltage while en is
+low (3.4, 4.0 and 3.4 mV) and the ring's frequency with vctrl at 0 V (54.2,
+45.5 and 51.6 MHz).
 
 ## Drawn core
 
@@ -102,9 +115,9 @@ spacing, which the kit's KLayout deck run by signoff holds.
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
-logic library and runs the main bench (pll_lock) at typical, which takes
-about 50 minutes of one core; its figures are printed and its log stays in
-build/runs. The second runs the tests, which is also the test command that
+logic library and the drawn core's GDS and runs the main bench (pll_lock) at
+typical, which took 76 minutes of one core under CI's full load (`.ci/run`
+of 93878be); its figures are printed and its log stays in build/runs. The second runs the tests, which is also the test command that
 `.ci/run` calls.
 
 ```
@@ -138,26 +151,32 @@ missing stands in `signoff/pending`, which `.ci/run` prints. In short:
 
 - The real-number model, its two benches, the logic bench, the reset test and
   the OpenROAD flow of the logic are not built, so their rows have no figure.
-- The VCO core is not drawn, so nothing is extracted, and the band rows
-  judge the schematic. signoff/vco_core.limits.toml is copied from the locked
-  limits but no configuration includes it yet.
-- The datasheet is not built, and three of the four planted faults (the
-  model's, the layout's and the logic's) wait for their parts. The circuit
-  fault (a Miller capacitor drawn at a tenth of its side) is planted.
+- Only the VCO core is drawn. The other blocks are simulated from their
+  schematics with estimated wire loads.
+- The datasheet is not built, and two of the four planted faults (the
+  model's and the logic's) wait for their parts. The circuit fault (a Miller
+  capacitor drawn at a tenth of its side) and the layout fault (a DAC unit's
+  drain left open, caught by LVS) are planted.
 - The supply current row adds the plan's 105 uA estimate for the logic,
   because the logic runs in d_cosim and draws no current there. The flow's
   power report will replace it.
 - The crossings outside CI (`make -j5 crossings`: ss at 85 C, ff at 1.08 V
-  and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) were
-  run for cp_amp_loop and vco_bands only (doc/long_runs.md). band_low misses
-  at ff, 1.08 V and 85 C (87.7 MHz against 80), which is not mended yet.
+  and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) ran
+  on earlier circuits, before the core was drawn (doc/long_runs.md). The
+  band_low miss at ff, 1.08 V and 85 C was mended on the schematic with a
+  smaller floor (75.7 MHz against 80), and the crossings have not yet been
+  run on the extracted core.
+- The ring nodes carry 5.4 to 11.0 fF of wiring once extracted, more than
+  the plan's 10% of their load, and the floor now holds the ring at 45.5 MHz
+  at slow with vctrl at 0 V, under the plan's 50 MHz. Both stand in
+  signoff/pending.
 - No own script measures the kit's rules LU.b and the wide-metal spacing.
   signoff's DRC runs the kit's KLayout deck, which holds both rules, and the
   project keeps no second copy of a check that signoff makes.
 
 ## CPU time
 
-The whole macro holds about 700 kit MOS devices, and ngspice spends over 90%
+The whole macro holds about 850 kit MOS devices with the core extracted, and ngspice spends over 90%
 of a whole-loop run evaluating their PSP models. The whole-loop decks run at
 reltol 1e-3 with the KLU solver, restore trtol 7 (ngspice cuts it to 1 in a
 circuit with XSPICE devices) and cap the step at 100 ps, without which the
@@ -167,29 +186,26 @@ times are in doc/failures/pll_lock_cpu_time.md and doc/long_runs.md.
 
 | Run | Where | CPU time of one run |
 |---|---|---|
-| pll_lock, tt, slow, fast | signoff sim at 03:44 UTC on 2026-12-25, seven ngspice runs on 8 cores | 3,016, 2,825 and 2,809 s |
-| pll_locked, tt, slow and fast, no mismatch | signoff sim at 05:09 UTC (tt, slow) and 04:52 UTC (fast) on 2026-12-25 | 11, 17 and 12 minutes of wall time on a lightly loaded machine (tt: 650 s of ngspice CPU) |
-| vco_bands, tt, slow, fast | signoff sim at 03:50 to 03:58 UTC on 2026-12-25 | 438, 377 and 496 s |
+| pll_lock, tt, slow, fast | `.ci/run` of 93878be at 09:23 UTC on 2026-12-25, eight ngspice runs on 8 cores | 4,535, 4,214 and 4,498 s of analysis time |
+| pll_locked, ten mismatch samples at tt (band 4 start) | the same `.ci/run` | 762 to 1,396 s of analysis time each, about 15 to 25 minutes of wall time |
+| vco_bands, tt, slow, fast and 8 samples | the same `.ci/run` | 464 to 637 s |
+| vco_core configuration (DRC, LVS, extraction, three band runs, the layout fault) | the same `.ci/run` | under 4 minutes of wall time |
 | cp_amp_loop | signoff sim, 2026-12-25 | under 1 minute |
 
-pll_lock takes 47 to 50 minutes a corner against the plan's 45, and
-vco_bands 6 to 8 minutes against its 5, because its divider load holds most
-of its devices (doc/failures/vco_bands_time_step.md). A pll_locked run takes
-11 to 17 minutes on a lightly loaded machine, the slow one longest because
-it searches three bands away from the typical one and settles 2.9 us after
-closing. Under CI's full load the typical mismatch samples took 12 to 21
-minutes, one of them over the plan's 20, so the time-out is 30 minutes. The slow corner's
-longest legal run (lock 12.8 us after en, run to 15.4 us) projects to about
-58 minutes at its measured rate, inside the 90 minute time-out.
+The extracted core adds about 110 transistors (Magic extracts each finger as
+a device) and 240 wiring capacitors, so pll_lock now takes 70 to 76 minutes
+a corner under CI's full load, against 47 to 52 minutes with the schematic
+core and the plan's 45. At the slow run's rate a lock 12.8 us after en, the
+longest legal run, would end after about 83 minutes, inside the 90 minute
+time-out. vco_bands takes 8 to 11 minutes against its 5, because its
+divider load holds most of its devices (doc/failures/vco_bands_time_step.md).
 
-CI's sum at these times, in CPU minutes: pll_lock 3 x 50, pll_locked
-about 150 (ten samples and the typical run of about 11 each, slow 17, fast
-12), vco_bands 11 x 8, cp_amp_loop and its planted fault 6 x 1, about 400 in
-all, or about 50 minutes on 8 cores, with a pll_lock run of about 50
-minutes as the longest single run. The
-specification's aim of 30 minutes for the whole of CI is out of reach while
-the three whole-loop runs are in it. `.ci/run` prints its own wall time at
-its end. On a clean clone of e5d021c it took 3,180 s (53 minutes) on 8
-cores with an empty HOME, against the specification's 30 minute aim and
-CI's limit of 120, and its pll_lock runs took 3,143, 2,947 and 2,977 s of
-ngspice analysis time at tt, slow and fast with the machine fully loaded.
+CI's sum at these times, in CPU minutes: pll_lock 3 x 73, pll_locked 10 x
+20, vco_bands 11 x 9, cp_amp_loop and its planted fault 6 x 1 and the
+vco_core configuration about 10, about 540 in all, or about 68 minutes on 8
+cores, with a pll_lock run of about 76 minutes as the longest single run.
+The specification's aim of 30 minutes for the whole of CI is out of reach
+while the three whole-loop runs are in it. `.ci/run` prints its own wall
+time at its end: 4,728 s (79 minutes) for 93878be on 8 cores with an empty
+HOME, against the specification's 30 minute aim, the plan's 90 and CI's
+limit of 120.

@@ -167,3 +167,23 @@ signoff/shale_lock.toml pll_locked --corner C --samples 0`, started at 08:28
 pll_lock at tt, slow and fast on the same circuits started at 08:28 UTC
 (slow again at 08:52 after its operating point failed) and was stopped at
 09:12 UTC, before any printed, when the DAC unit changed.
+
+## Inside .ci/run with the drawn core, 2026-12-25
+
+`.ci/run` on a clean clone of 93878be, started at 09:23 UTC, empty HOME,
+121 tests passed, SIGNOFF OPEN for signoff/shale_lock.toml and SIGNOFF
+PASS for signoff/vco_core.toml, in 4,728 s of wall time. Every bench
+simulated the extracted core.
+
+| Corner | band_code | lock_time_us | period_error_pct | vctrl_v | spo_ps | ripple_mv | idd_ua | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 9.71 | 0.0028 | 0.522 | 33.90 | 5.11 | 395.0 | 4,535 s |
+| slow | 9 | 9.71 | 0.0006 | 0.503 | 19.13 | 6.04 | 365.8 | 4,214 s |
+| fast | 4 | 8.81 | 0.0015 | 0.695 | 51.98 | 4.36 | 461.2 | 4,498 s |
+
+The ten pll_locked samples at tt still started in band 4, the band of the
+schematic runs. Eight gave spo_ps from 14.2 to 110.0 ps, and samples 6 and
+7 (vctrl 0.611 and 0.801 V) had not settled to 5 ps a window 3.5 us after
+closing, so they printed no spo_ps and phase_offset_mismatch (stretch)
+printed no figure. pll_locked starts in band 5 from 23f4393 on. The eight
+vco_bands samples gave overlap_min from 0.429 to 0.600.
