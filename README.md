@@ -50,7 +50,10 @@ band_overlap_mismatch gave 0.429 to 0.600 over its 8 samples (at least
 pll_locked samples gave 14.2 to 110.0 ps, and two did not settle within
 3.5 us, because they started in band 4 near the top of the vctrl range
 while pll_lock now picks band 5 at typical. pll_locked starts in band 5
-from 23f4393 on.
+from 23f4393 on, and `.ci/run` on a clean clone of 23f4393 (started at 10:45
+UTC, 4,501 s, the same verdicts and pll_lock figures) gave
+phase_offset_mismatch from 4.7 to 105.8 ps over its 10 samples (at most 300,
+met), each settled within 3.5 us.
 
 The drawn core's own configuration (signoff/vco_core.toml) judges its
 DRC, LVS and these rows on the extracted core alone:

@@ -187,3 +187,8 @@ schematic runs. Eight gave spo_ps from 14.2 to 110.0 ps, and samples 6 and
 closing, so they printed no spo_ps and phase_offset_mismatch (stretch)
 printed no figure. pll_locked starts in band 5 from 23f4393 on. The eight
 vco_bands samples gave overlap_min from 0.429 to 0.600.
+
+`.ci/run` on a clean clone of 23f4393 (pll_locked started in band 5),
+started at 10:45 UTC, empty HOME, 121 tests passed, the same verdicts and
+pll_lock figures as above, in 4,501 s of wall time. All ten pll_locked
+samples settled within 3.5 us and gave spo_ps from 4.7 to 105.8 ps.
