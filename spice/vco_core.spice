@@ -6,7 +6,7 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * FLOOR
 * bias sources 3.3 uA into vco_floor, and the floor copies it 10:4.
-xfdiode vco_floor vco_floor vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 1 uA/um, vgs 0.30 V, nmos_gmid.csv
+xfdiode vco_floor vco_floor vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 0.8 uA/um from the 3.3 uA reference, nmos_gmid.csv
 xfoff vco_floor enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 xfloor sum vco_floor vss vss sg13_lv_nmos w=10u l=1u ng=10 ; 8.3 uA, 54 MHz with vctrl at 0 V at tt (vco_bands)
 
@@ -24,7 +24,7 @@ xrdeg vdeg vss vss rppd w=0.5u l=68u ; 35 kohm, 82 MHz/V at mid-rail at tt (vco_
 * switches are in the drains so that the unit gates stay settled while the
 * code changes. A code change still kicks vco_unit through the unit drains,
 * and the band frequency then settles with a time constant of several ns.
-xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 1.5 uA/um, vgs 0.32 V, nmos_gmid.csv
+xudiode vco_unit vco_unit vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 1.5 uA/um from the 3 uA unit, nmos_gmid.csv
 xuoff vco_unit enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static pull, smallest device
 xsw0 sum band0 d0 vss sg13_lv_nmos w=1u l=0.13u ; below 10 mV drop at one unit
 xsw1 sum band1 d1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; switch width follows the bit weight
