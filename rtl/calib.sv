@@ -172,17 +172,30 @@ module calib (
       last_hit    <= 1'b0;
       low_windows <= 4'd0;
       lock        <= 1'b0;
+    end else if (!n_valid && state != IDLE && state != SAMPLE) begin
+      // A state upset before n was taken must not calibrate at the reset value of n_div
+      state       <= IDLE;
+      loop_closed <= 1'b0;
+      lock        <= 1'b0;
+      window      <= 1'b0;
     end else begin
       case (state)
 
         // wait for enable
         IDLE: begin
-          timer <= 4'd0;
-          if (en_sync) state <= n_valid ? PRECHARGE : SAMPLE;
+          timer       <= 4'd0;
+          loop_closed <= 1'b0;
+          lock        <= 1'b0;
+          window      <= 1'b0;
+          if (en_sync && n_valid) state <= PRECHARGE;
+          else if (en_sync) state <= SAMPLE;
         end
 
         // two equal samples of n
         SAMPLE: begin
+          loop_closed <= 1'b0;
+          lock        <= 1'b0;
+          window      <= 1'b0;
           if (n_accept) state <= PRECHARGE;
         end
 
@@ -204,8 +217,14 @@ module calib (
 
         // settle one period, count for eight, read one period later
         SEARCH: begin
-          window <= timer < 4'd8;
-          if (timer != STEP_LAST) begin
+          loop_closed <= 1'b0;
+          lock        <= 1'b0;
+          window      <= timer < 4'd8;
+          if (step > EXTRA_STEP) begin
+            // only an upset gets here, so the search starts again
+            state <= PRECHARGE;
+            timer <= 4'd0;
+          end else if (timer != STEP_LAST) begin
             timer <= timer + 4'd1;
           end else begin
             timer <= 4'd0;

@@ -1,0 +1,126 @@
+// Calibration and lock of the modelled loop over every N and over process draws.
+`timescale 1ns / 1fs
+
+module model_sweep;
+
+  logic       ref_clock = 1'b0;
+  logic       en = 1'b0;
+  logic [4:0] n = 5'd16;
+  logic [3:0] band;
+  logic       hold, pfd_en, div_rst_n, lock, vco, fb, up, dn;
+  logic [4:0] n_div;
+
+  calib logic_core (
+      .\ref      (ref_clock),
+      .vco       (vco),
+      .en        (en),
+      .n         (n),
+      .band      (band),
+      .hold      (hold),
+      .pfd_en    (pfd_en),
+      .div_rst_n (div_rst_n),
+      .n_div     (n_div),
+      .lock      (lock)
+  );
+
+  pll_analog loop (
+      .ref_clock (ref_clock),
+      .en        (en),
+      .band      (band),
+      .hold      (hold),
+      .pfd_en    (pfd_en),
+      .div_rst_n (div_rst_n),
+      .n_div     (n_div),
+      .vco       (vco),
+      .fb        (fb),
+      .up        (up),
+      .dn        (dn)
+  );
+
+  // REFERENCE
+  // 10 MHz with its rising edges 10 ns after each 100 ns mark, where en rises.
+  initial begin
+    #10;
+    forever begin
+      ref_clock = 1'b1;
+      #50;
+      ref_clock = 1'b0;
+      #50;
+    end
+  end
+
+  // ONE CALIBRATION
+  // Lock time runs from en to the first rise of lock.
+  real limit_ns = 16000.0;
+
+  task automatic run_once(input int n_value, output bit locked, output real lock_us,
+                          output real vctrl_v, output int band_code, output real closing_pct);
+    real t_enable;
+    en = 1'b0;
+    n = n_value[4:0];
+    #300;
+    #(100.0 - ($realtime - 100.0 * $floor($realtime / 100.0)));
+    t_enable = $realtime;
+    en = 1'b1;
+    fork
+      @(posedge lock);
+      #(limit_ns);
+    join_any
+    disable fork;
+    locked = lock;
+    lock_us = ($realtime - t_enable) / 1000.0;
+    loop.advance();
+    vctrl_v = loop.vctrl;
+    band_code = band;
+    closing_pct = (loop.closing_frequency / (n_div * 10.0e6) - 1.0) * 100.0;
+  endtask
+
+  // PROCESS DRAW
+  // Draw 0 is the corner itself.
+  int seed;
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  task automatic set_draw(input int draw);
+    loop.ring_scale = 1.0;
+    loop.up_scale = 1.0;
+    loop.dn_scale = 1.0;
+    for (int k = 0; k < 15; k++) loop.step_scale[k] = 1.0;
+    if (draw > 0) begin
+      loop.ring_scale = 1.0 + loop.sigma_ring * gauss();
+      for (int k = 0; k < 15; k++) loop.step_scale[k] = 1.0 + loop.sigma_step * gauss();
+      loop.up_scale = 1.0 + loop.sigma_up * gauss();
+      loop.dn_scale = 1.0 + loop.sigma_dn * gauss();
+    end
+    loop.apply_draw();
+  endtask
+
+  // SWEEP
+  string params;
+  int draws, n_first, n_last, band_code;
+  bit locked;
+  real lock_us, vctrl_v, closing_pct;
+
+  initial begin
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "model_sweep: +params=FILE missing");
+    if (!$value$plusargs("draws=%d", draws)) draws = 0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("n_first=%d", n_first)) n_first = 8;
+    if (!$value$plusargs("n_last=%d", n_last)) n_last = 20;
+    loop.load(params);
+
+    for (int draw = 0; draw <= draws; draw++) begin
+      set_draw(draw);
+      for (int n_value = n_first; n_value <= n_last; n_value++) begin
+        run_once(n_value, locked, lock_us, vctrl_v, band_code, closing_pct);
+        $display("run draw=%0d n=%0d locked=%0d lock_us=%.4f vctrl_v=%.5f band=%0d closing_pct=%.3f",
+                 draw, n_value, locked, lock_us, vctrl_v, band_code, closing_pct);
+      end
+    end
+    $display("done");
+    $finish;
+  end
+
+endmodule
