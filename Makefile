@@ -8,9 +8,9 @@ COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 GDS := build/gds/vco_core.gds
 
-.PHONY: all lint clean pll_lock_tt pll_lock_corners pll_locked_samples crossings
+.PHONY: all lint clean model model_agreement pll_lock_tt pll_lock_corners pll_locked_samples crossings
 
-all: $(COSIM_LIB) $(GDS)
+all: $(COSIM_LIB) $(GDS) model
 
 # DRAWN CORE
 # The kit's PCells draw the devices, so the script needs the kit's KLayout
@@ -36,6 +36,27 @@ $(COSIM_LIB): $(RTL)
 	fi
 	@echo "built $@"
 
+# REAL-NUMBER MODEL AND LOGIC BENCHES
+# Icarus builds the model's sweep, the logic bench around the model and the
+# reset test, each with the unchanged rtl/calib.sv.
+MODEL_DIR := build/model
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+MODEL_SIMS := $(MODEL_DIR)/model_sweep.vvp $(MODEL_DIR)/logic_bench.vvp $(MODEL_DIR)/logic_reset.vvp
+
+model: $(MODEL_SIMS)
+
+$(MODEL_DIR)/model_sweep.vvp: benches/model_sweep.sv model/pll_analog.sv rtl/calib.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -s model_sweep -o $@ $^
+
+$(MODEL_DIR)/logic_bench.vvp: benches/logic_bench.sv model/pll_analog.sv rtl/calib.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -s logic_bench -o $@ $^
+
+$(MODEL_DIR)/logic_reset.vvp: benches/logic_reset.sv rtl/calib.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -s logic_reset -o $@ $^
+
 # LINT AND SYNTHESIS CHECK
 lint:
 	verilator --lint-only -Wall --top-module calib_cosim $(RTL)
@@ -58,6 +79,10 @@ pll_lock_corners: $(COSIM_LIB) $(GDS)
 pll_locked_samples: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_locked)
 
+# The model against pll_lock's deck at N = 16, typical, about an hour of one core
+model_agreement: $(COSIM_LIB) $(GDS) $(MODEL_DIR)/model_sweep.vvp
+	$(call SIM,sweeps/model_agreement.toml model_agreement --corner tt)
+
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out; `make -j5 crossings` runs the five at once
 crossings: $(CROSSINGS:%=crossing_%)
@@ -66,4 +91,15 @@ crossing_%: $(COSIM_LIB) $(GDS)
 	$(call SIM,sweeps/crossings.toml cp_amp_loop vco_bands pll_locked --corner $* --samples 0 -j 1)
 
 clean:
-	rm -rf $(COSIM_DIR) build/calib_test build/gds
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) build/calib_test build/gds
+
+# LOGIC FLOW
+# ORFS on calib in build/flow. logic_flow.py calls it as `make -s flow`.
+.PHONY: flow
+
+FLOW_FINAL := build/flow/results/ihp-sg13g2/calib/base/6_final.odb
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): rtl/calib.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
+	flow/run.sh >&2

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "ihp-sg13g2" / "calib" / "base"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / "calib" / "base"
+LOGS = WORK / "logs" / "ihp-sg13g2" / "calib" / "base"
+ANALYSIS = WORK / "logic_flow"
+
+SUPPLY_V = 1.2
+
+
+class FlowError(Exception):
+    pass
+
+
+# REPORT PARSING
+
+def worst_slacks(text):
+    """Setup and hold worst slack from report_worst_slack -max and -min."""
+    found = {}
+    for kind, value in re.findall(r"^worst slack (max|min) (\S+)\s*$", text, re.M):
+        try:
+            found[kind] = float(value)
+        except ValueError as error:
+            raise FlowError(f"garbled worst slack {value!r}") from error
+        # OpenSTA prints INF where no path is constrained.
+        if not math.isfinite(found[kind]):
+            raise FlowError(f"worst slack {kind} is {value}, so nothing was timed")
+    if set(found) != {"max", "min"}:
+        raise FlowError("worst setup or hold slack missing from the timing report")
+    return found["max"], found["min"]
+
+
+def worst_over_corners(slacks):
+    """Worst setup and worst hold over (setup, hold) pairs, one a corner."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
+
+
+def total_power_w(text):
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not match:
+        raise FlowError("total power missing from the power report")
+    try:
+        total = float(match.group(4))
+    except ValueError as error:
+        raise FlowError(f"garbled total power {match.group(4)!r}") from error
+    if total <= 0.0:
+        raise FlowError(f"total power {total} W is not positive")
+    return total
+
+
+def supply_current_ua(total_w):
+    return total_w / SUPPLY_V * 1e6
+
+
+def route_violations(drc_report, route_log):
+    """Violations left by the detailed router, from its DRC report and its log.
+
+    The report lists one 'violation type' entry a violation and is empty when
+    none is left. The log's last DRT-0199 line must agree with it.
+    """
+    entries = len(re.findall(r"^\s*violation type:", drc_report, re.M))
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", route_log)
+    if not counts:
+        raise FlowError("the detailed router's log has no violation count")
+    if int(counts[-1]) != entries:
+        raise FlowError(f"router log says {counts[-1]} violations, its report lists {entries}")
+    return entries
+
+
+# TOOL RUNS
+
+def openroad(liberty, mode, log_name):
+    env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_LIBERTY=str(liberty), FLOW_MODE=mode)
+    result = subprocess.run(
+        ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "timing.tcl")],
+        cwd=ANALYSIS, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (ANALYSIS / log_name).write_text(log)
+    if result.returncode != 0 or re.search(r"^\[ERROR", log, re.M):
+        raise FlowError(f"openroad {mode} run failed, see {ANALYSIS / log_name}")
+    return log
+
+
+def liberty(corner):
+    lib_dir = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib"
+    name = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+            "typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}[corner]
+    return lib_dir / name
+
+
+def main():
+    (WORK / "logic_power.txt").unlink(missing_ok=True)
+    make = subprocess.run(["make", "-s", "flow"], cwd=ROOT, stdout=sys.stderr)
+    if make.returncode != 0:
+        raise FlowError("make flow failed")
+    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef"):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    ANALYSIS.mkdir(parents=True, exist_ok=True)
+
+    setup, hold = worst_over_corners(
+        [worst_slacks(openroad(liberty(corner), "timing", f"timing_{corner}.log")) for corner in ("slow", "fast")])
+
+    violations = route_violations((REPORTS / "5_route_drc.rpt").read_text(),
+                                  (LOGS / "5_2_route.log").read_text())
+
+    idd_ua = supply_current_ua(total_power_w(openroad(liberty("typ"), "power", "power_typ.log")))
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"logic_idd_ua = {idd_ua:.2f}")
+    (WORK / "logic_power.txt").write_text(f"logic_idd_ua = {idd_ua:.2f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError, KeyError) as error:
+        print(f"logic_flow: {error}", file=sys.stderr)
+        sys.exit(1)
