@@ -98,8 +98,17 @@ clean:
 .PHONY: flow
 
 FLOW_FINAL := build/flow/results/ihp-sg13g2/calib/base/6_final.odb
+FLOW_ACTIVITY := build/flow/activity/calib_locked.vcd
 
-flow: $(FLOW_FINAL)
+flow: $(FLOW_FINAL) $(FLOW_ACTIVITY)
 
-$(FLOW_FINAL): rtl/calib.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
+# Of the project's files ORFS reads only these.
+$(FLOW_FINAL): rtl/calib.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/run.sh
 	flow/run.sh >&2
+
+# Locked-loop activity of the routed netlist with typical cell delays
+$(FLOW_ACTIVITY): $(FLOW_FINAL) model/pll_analog.sv tests/cases/logic_bench_params.txt \
+		$(wildcard flow/*.sv flow/*.py flow/*.tcl flow/*.sh flow/*.mk flow/*.sdc) \
+		$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/*.v) \
+		$(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+	python3 flow/activity.py >&2

@@ -13,7 +13,28 @@ TARGET_PERIOD = 6.25e-9
 SETTLE = 3e-6  # window end after lock first rises
 DEADLINE = 15e-6  # latest window end after en
 WINDOW = 800e-9  # 8 reference periods
-IDD_LOGIC_ESTIMATE_UA = 105  # calibration logic at 160 MHz, locked, not simulated
+# The routed logic's current at 160 MHz from the flow's power report, which `make` builds
+LOGIC_POWER = Path(os.environ.get("SHALE_LOCK_LOGIC_POWER",
+                                  Path(__file__).resolve().parent.parent / "build/flow/logic_power.txt"))
+
+
+def logic_current_ua(path=LOGIC_POWER):
+    """The calibration logic's supply current from the flow's power report."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file; `make flow` writes it")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if value:
+            values[name.strip()] = value.strip()
+    try:
+        current = float(values["logic_idd_ua"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError(f"{path}: no logic_idd_ua figure") from None
+    if not 0 < current < 1e4:
+        raise measure.MeasureError(f"{path}: logic_idd_ua {current} is not a current in uA")
+    return current
 
 
 def band_code(t, band, at):
@@ -47,14 +68,15 @@ def figures(run_dir, vdd):
         return result
     offset = measure.phase_offset(t, window["ref"], window["fb"], level, start, stop)
     idd_transistors_ua = measure.window_mean(t, window["idd"], start, stop) * 1e6
+    idd_logic_ua = logic_current_ua()
     result.update({
         "lock_time_us": lock * 1e6,
         "vctrl_v": measure.window_mean(t, window["vctrl"], start, stop),
         "ripple_mv": measure.peak_to_peak(t, window["vctrl"], start, stop) * 1e3,
         "spo_ps": abs(offset) * 1e12,
         "idd_transistors_ua": idd_transistors_ua,
-        "idd_logic_estimate_ua": IDD_LOGIC_ESTIMATE_UA,
-        "idd_ua": idd_transistors_ua + IDD_LOGIC_ESTIMATE_UA,
+        "idd_logic_ua": idd_logic_ua,
+        "idd_ua": idd_transistors_ua + idd_logic_ua,
     })
     return result
 
@@ -76,8 +98,8 @@ def main():
     if "lock_time_us" not in result:
         print("note: lock is low at the window's end, so no lock figure has a value")
     else:
-        print("note: idd_logic_estimate_ua is the calibration logic's estimated current and is "
-              "not simulated, so idd_ua holds an estimate")
+        print(f"note: idd_logic_ua is the routed logic's current at 160 MHz from the flow's power "
+              f"report ({LOGIC_POWER}), not simulated in this run")
 
 
 if __name__ == "__main__":

@@ -34,9 +34,10 @@ export FASTROUTE_TCL = $(CALIB_FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
-# buf_8 and buf_16 leaves doubled the clock network's power at 160 MHz, and
-# these trees are short enough for buf_4.
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+# buf_8 and buf_16 leaves doubled the clock network's power at 160 MHz. buf_2
+# alone still meets timing on these short trees and saves a further 20 uW
+# against buf_4.
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # FILL
 # Decap cells break rule M1.b, so only plain fillers are placed.

@@ -12,8 +12,14 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "calib" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "calib" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "calib" / "base"
 ANALYSIS = WORK / "logic_flow"
+ACTIVITY_VCD = WORK / "activity" / "calib_locked.vcd"
+VCD_SCOPE = "activity_tb/logic_core"
 
 SUPPLY_V = 1.2
+
+# A smaller share means that the VCD scope missed the netlist and OpenSTA's
+# default activity filled in.
+MIN_ANNOTATED_SHARE = 0.95
 
 
 class FlowError(Exception):
@@ -58,6 +64,28 @@ def total_power_w(text):
     return total
 
 
+def annotated_share(text):
+    """Share of pins that read_vcd annotated, from report_activity_annotation.
+
+    The report lists one count a source of activity (vcd, unannotated and
+    others) after the reader's own 'Annotated N pin activities.' line.
+    """
+    start = re.search(r"^Annotated (\d+) pin activities\.\s*$", text, re.M)
+    if not start:
+        raise FlowError("read_vcd annotated nothing")
+    counts = {}
+    for origin, count in re.findall(r"^(\w+)\s+(\d+)\s*$", text[start.end():], re.M):
+        if origin in counts:
+            break
+        counts[origin] = int(count)
+    total = sum(counts.values())
+    if "vcd" not in counts or total == 0:
+        raise FlowError("activity annotation report missing")
+    if counts["vcd"] != int(start.group(1)):
+        raise FlowError(f"read_vcd annotated {start.group(1)} pins, the report counts {counts['vcd']}")
+    return counts["vcd"] / total
+
+
 def supply_current_ua(total_w):
     return total_w / SUPPLY_V * 1e6
 
@@ -79,8 +107,8 @@ def route_violations(drc_report, route_log):
 
 # TOOL RUNS
 
-def openroad(liberty, mode, log_name):
-    env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_LIBERTY=str(liberty), FLOW_MODE=mode)
+def openroad(liberty, mode, log_name, **settings):
+    env = dict(os.environ, FLOW_RESULTS=str(RESULTS), FLOW_LIBERTY=str(liberty), FLOW_MODE=mode, **settings)
     result = subprocess.run(
         ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "timing.tcl")],
         cwd=ANALYSIS, env=env, capture_output=True, text=True)
@@ -104,7 +132,7 @@ def main():
     make = subprocess.run(["make", "-s", "flow"], cwd=ROOT, stdout=sys.stderr)
     if make.returncode != 0:
         raise FlowError("make flow failed")
-    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef"):
+    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", ACTIVITY_VCD):
         if not path.is_file():
             raise FlowError(f"{path} is missing")
     ANALYSIS.mkdir(parents=True, exist_ok=True)
@@ -115,12 +143,22 @@ def main():
     violations = route_violations((REPORTS / "5_route_drc.rpt").read_text(),
                                   (LOGS / "5_2_route.log").read_text())
 
-    idd_ua = supply_current_ua(total_power_w(openroad(liberty("typ"), "power", "power_typ.log")))
+    default_ua = supply_current_ua(total_power_w(openroad(liberty("typ"), "power", "power_typ.log")))
+
+    # Activity of the locked loop from the gate-level simulation
+    log = openroad(liberty("typ"), "activity", "activity_typ.log",
+                   FLOW_VCD=str(ACTIVITY_VCD), FLOW_VCD_SCOPE=VCD_SCOPE)
+    share = annotated_share(log)
+    if share < MIN_ANNOTATED_SHARE:
+        raise FlowError(f"the VCD annotated {share:.1%} of the pins, check its scope")
+    idd_ua = supply_current_ua(total_power_w(log))
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     print(f"logic_idd_ua = {idd_ua:.2f}")
+    print(f"logic_idd_default_activity_ua = {default_ua:.2f}")
+    print(f"activity_annotated_pct = {100.0 * share:.1f}")
     (WORK / "logic_power.txt").write_text(f"logic_idd_ua = {idd_ua:.2f}\n")
 
 

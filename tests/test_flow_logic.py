@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+import activity  # noqa: E402
 import logic_flow  # noqa: E402
 from logic_flow import FlowError  # noqa: E402
 
@@ -120,3 +121,164 @@ def test_power_missing_fails():
 def test_power_garbled_fails():
     with pytest.raises(FlowError):
         logic_flow.total_power_w(POWER_REPORT.replace("4.520484e-04", "4.52e-0x"))
+
+
+# ACTIVITY ANNOTATION
+
+ANNOTATED_LOG = """\
+Annotated 2859 pin activities.
+vcd          2859
+unannotated     0
+Group                    Internal    Switching      Leakage        Total
+"""
+
+PARTLY_ANNOTATED_LOG = """\
+Annotated 10 pin activities.
+vcd            10
+unannotated   390
+"""
+
+
+def test_share_of_full_annotation():
+    assert logic_flow.annotated_share(ANNOTATED_LOG) == pytest.approx(1.0)
+
+
+def test_share_of_partial_annotation():
+    assert logic_flow.annotated_share(PARTLY_ANNOTATED_LOG) == pytest.approx(0.025)
+
+
+def test_share_without_vcd_fails():
+    with pytest.raises(FlowError):
+        logic_flow.annotated_share("unannotated  2859\n")
+    with pytest.raises(FlowError):
+        logic_flow.annotated_share("Annotated 0 pin activities.\nunannotated  2859\n")
+
+
+def test_share_disagreeing_counts_fails():
+    with pytest.raises(FlowError):
+        logic_flow.annotated_share(ANNOTATED_LOG.replace("vcd          2859", "vcd          2858"))
+
+
+# SDF FOR ICARUS
+# An excerpt of OpenSTA's write_sdf -include_typ output.
+
+SDF = """\
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "calib")
+ (DIVIDER /)
+ (VOLTAGE 1.200::1.200)
+ (TEMPERATURE 25.000::25.000)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "calib")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT output14/X hold (0.0003:0.0003:0.0003) (0.0003:0.0003:0.0003))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_a21oi_1")
+  (INSTANCE _0712_)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A1 Y (0.1165:0.1179:0.1193) (0.0912:0.0934:0.0956))
+    (IOPATH B1 Y (0.0954:0.0972:0.0990) (0.0514:0.0537:0.0561))
+    (COND (A1 == 1'b0 && A2 == 1'b0)
+     (IOPATH B1 Y (0.0670:0.0686:0.0703) (0.0507:0.0530:0.0553)))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_dfrbpq_1")
+  (INSTANCE band\\[0\\]\\$_DFFE_PP0P_)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH RESET_B Q () (0.0000:0.0000:0.0000))
+    (IOPATH CLK Q (0.2126:0.2126:0.2126) (0.2021:0.2021:0.2021))
+   )
+  )
+  (TIMINGCHECK
+    (WIDTH (negedge RESET_B) (0.4097:0.4097:0.4097))
+    (SETUP (posedge D) (posedge CLK) (0.1197:0.1275:0.1352))
+  )
+ )
+)
+"""
+
+
+def test_sdf_keeps_unconditional_paths():
+    text = activity.icarus_sdf(SDF)
+    assert text.count("(IOPATH") == 4
+    assert "(IOPATH B1 Y (0.0954:0.0972:0.0990)" in text
+    assert "(INSTANCE band\\[0\\]\\$_DFFE_PP0P_)" in text
+
+
+def test_sdf_drops_what_icarus_rejects():
+    text = activity.icarus_sdf(SDF)
+    for word in ("VOLTAGE", "TEMPERATURE", "INTERCONNECT", "COND", "TIMINGCHECK", "SETUP", '(CELLTYPE "calib")'):
+        assert word not in text
+    assert '(DESIGN "calib")' in text
+
+
+def test_sdf_stays_balanced():
+    text = activity.icarus_sdf(SDF)
+    assert activity.depth_change(text) == 0
+    assert text.rstrip().endswith(")")
+    assert text.count("(CELL\n") == 2
+
+
+def test_sdf_truncated_fails():
+    with pytest.raises(FlowError):
+        activity.icarus_sdf(SDF[: SDF.index("(TIMINGCHECK")])
+
+
+def test_sdf_without_paths_fails():
+    with pytest.raises(FlowError):
+        activity.icarus_sdf(SDF[: SDF.index(" (CELL\n  (CELLTYPE \"sg13g2_a21oi_1\")")] + ")\n")
+
+
+def test_sdf_other_file_fails():
+    with pytest.raises(FlowError):
+        activity.icarus_sdf("module calib;\nendmodule\n")
+
+
+# ACTIVITY SIMULATION LOG
+
+SIMULATION_LOG = """\
+lock_us = 9.7108 band = 6 n_div = 16
+VCD info: dumpfile calib_locked.partial opened for output.
+dump_ns = 1800.0 windows = 2
+activity_tb.sv:101: $finish called at 11810790000 (1fs)
+"""
+
+
+def test_summary_reads_lock_and_span():
+    summary = activity.run_summary(SIMULATION_LOG)
+    assert summary["lock_us"] == pytest.approx(9.7108)
+    assert summary["band"] == 6
+    assert summary["dump_ns"] == pytest.approx(1800.0)
+    assert summary["windows"] == 2
+
+
+def test_summary_without_lock_fails():
+    log = "FATAL: activity_tb.sv:77: activity_tb: no lock within 16000 ns of en\n"
+    with pytest.raises(FlowError):
+        activity.run_summary(log)
+
+
+def test_summary_cut_short_fails():
+    with pytest.raises(FlowError):
+        activity.run_summary(SIMULATION_LOG.split("dump_ns")[0])
+
+
+def test_summary_sdf_error_fails():
+    with pytest.raises(FlowError):
+        activity.run_summary("SDF ERROR: calib.sdf:12: Invalid/malformed delay type\n" + SIMULATION_LOG)
+
+
+def test_summary_garbled_fails():
+    with pytest.raises(FlowError):
+        activity.run_summary(SIMULATION_LOG.replace("9.7108", "9.71.08"))

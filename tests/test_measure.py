@@ -420,8 +420,12 @@ def test_band_overlap_rejects_wrong_length(count):
 
 # POST SCRIPTS
 
-def run_post(script, run_dir, vdd="1.2"):
+def run_post(script, run_dir, vdd="1.2", logic_power="logic_idd_ua = 95.5\n"):
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
+    power = Path(run_dir) / "logic_power.txt"
+    if logic_power is not None:
+        power.write_text(logic_power)
+    env["SHALE_LOCK_LOGIC_POWER"] = str(power)
     result = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     figures = {}
@@ -497,9 +501,19 @@ def test_lock_post_figures(tmp_path, lock_changes, window_stop, lock_us):
     assert figures["ripple_mv"] == pytest.approx(4.0, abs=1e-3)
     assert figures["spo_ps"] == pytest.approx(150, abs=0.1)
     assert figures["idd_transistors_ua"] == pytest.approx(400, abs=1e-3)
-    assert figures["idd_logic_estimate_ua"] == 105
-    assert figures["idd_ua"] == pytest.approx(505, abs=1e-3)
-    assert "estimate" in result.stdout
+    assert figures["idd_logic_ua"] == pytest.approx(95.5)
+    assert figures["idd_ua"] == pytest.approx(495.5, abs=1e-3)
+    assert "power report" in result.stdout
+
+
+@pytest.mark.parametrize("logic_power", [None, "", "logic_idd_ua = lots\n", "idd = 95\n",
+                                         "logic_idd_ua = -3\n"])
+def test_lock_post_fails_without_logic_power(tmp_path, logic_power):
+    write_lock_run(tmp_path)
+    result, figures = run_post("pll_lock_post.py", tmp_path, logic_power=logic_power)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "logic" in result.stderr
 
 
 @pytest.mark.parametrize("lock_changes, window_stop", [
