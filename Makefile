@@ -10,7 +10,7 @@ GDS := build/gds/vco_core.gds
 
 .PHONY: all lint clean model model_agreement pll_lock_tt pll_lock_corners pll_locked_samples crossings
 
-all: $(COSIM_LIB) $(GDS) model
+all: $(COSIM_LIB) $(GDS) model flow
 
 # DRAWN CORE
 # The kit's PCells draw the devices, so the script needs the kit's KLayout

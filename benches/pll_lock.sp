@@ -1,5 +1,6 @@
 Shale-lock lock from enable at N = 16
 .csparam vddc = {vdd}
+.csparam lock_tail = 3.2u ; run end after lock first rises, 3 us to the window's end and 0.2 us more
 .include $ROOT/spice/calib.spice
 .include $ROOT/spice/shale_lock.spice
 
@@ -63,7 +64,7 @@ stop when v(lock) > $&half
 tran 1n 15.41u 0 100p
 let tstop = time[length(time)-1]
 if tstop < 15.4u
-  let tend = tstop + 3.2u
+  let tend = tstop + lock_tail
   delete all
   stop when time > $&tend
   resume

@@ -6,10 +6,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # The drawn core's band bench repeats the bias chain of spice/bias.spice and
-# the output buffer's first stage, because neither block is drawn.
+# the output buffer's first stage, because neither block is drawn. The model's
+# band deck uses the bias block itself and repeats only the buffer's stage.
 COPIES = [
-    ("spice/bias.spice", ["xinsw", "xindiode", "xpref", "xpdiode", "xunit", "xfloor"]),
-    ("spice/out_buffer.spice", ["xrn", "xrp"]),
+    ("spice/bias.spice", ["xinsw", "xindiode", "xpref", "xpdiode", "xunit", "xfloor"],
+     "benches/vco_core_bands.sp"),
+    ("spice/out_buffer.spice", ["xrn", "xrp"], "benches/vco_core_bands.sp"),
+    ("spice/out_buffer.spice", ["xrn", "xrp"], "benches/model/vco_bands.sp"),
 ]
 
 
@@ -27,10 +30,10 @@ def devices(path):
     return table
 
 
-@pytest.mark.parametrize("source,names", COPIES)
-def test_core_bench_repeats_the_sizes(source, names):
+@pytest.mark.parametrize("source,names,deck", COPIES)
+def test_bench_repeats_the_sizes(source, names, deck):
     block = devices(source)
-    bench = devices("benches/vco_core_bands.sp")
+    bench = devices(deck)
     for name in names:
-        assert name in bench, f"{name} missing from benches/vco_core_bands.sp"
+        assert name in bench, f"{name} missing from {deck}"
         assert bench[name] == block[name], f"{name} differs from {source}"

@@ -1,0 +1,91 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from shale_lock import measure, model_bench, model_blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "pll_lock.sp"
+CALIB = ROOT / "spice" / "calib.spice"
+N = 16
+TAIL = "0.2u"  # run end after lock first rises
+
+
+def transistor_deck(setting, folder):
+    """pll_lock's deck with the run ending 0.2 us after lock first rises."""
+    lines = DECK.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    body, count = re.subn(r"^\.csparam lock_tail = \S+", f".csparam lock_tail = {TAIL}", body, flags=re.M)
+    if count != 1:
+        raise model_bench.ModelError(f"{DECK.name}: no lock_tail line to set")
+    body = body.replace("$ROOT", str(ROOT))
+    (folder / "body.sp").write_text(body + "\n")
+
+    netlist = setting.netlist.read_text()
+    (folder / "kit_cells.spice").write_text(model_blocks.kit_cells(netlist, [DECK, CALIB]))
+    wrapper = [f"pll_lock at {setting.corner}, ending {TAIL} after lock",
+               f".include {setting.header}", f".include {setting.netlist}",
+               f".include {folder / 'kit_cells.spice'}", f".include {folder / 'body.sp'}", ".end"]
+    (folder / "run.sp").write_text("\n".join(wrapper) + "\n")
+
+
+def transistor_lock(setting, folder):
+    """Lock time (en to lock's first rise) and band of the transistor run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    transistor_deck(setting, folder)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [match.group(0).strip() for match in model_blocks.ERROR.finditer(text)]
+    if result.returncode != 0 or errors:
+        reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
+        raise model_bench.ModelError(f"pll_lock run failed ({reason}), see {folder / 'run.log'}")
+
+    level = setting.vdd / 2
+    trace = measure.read_columns(folder / "pll_lock_slow.txt", ["en", "lock", "band"])
+    t = trace["time"]
+    start = measure.first_crossing(t, trace["en"], level, "rise")
+    rises = measure.crossings(t, trace["lock"], level, "rise")
+    rises = rises[rises > start]
+    if len(rises) == 0:
+        return None, None
+    rise = float(rises[0])
+    band = float(measure.np.interp(rise, t, trace["band"])) / setting.vdd
+    return (rise - start) * 1e6, round(band)
+
+
+def main():
+    try:
+        setting = model_blocks.setting_from_environment()
+        params = model_bench.run_blocks(setting.folder)
+        runs = model_bench.run_model(params, 0, N, N, setting.folder / "model_sweep.log")
+        model = runs[0]
+        transistor_us, transistor_band = transistor_lock(setting, setting.folder / "pll_lock")
+    except (model_bench.ModelError, model_blocks.ModelBlocksError, measure.MeasureError,
+            subprocess.CalledProcessError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"note: model at N = {N}: band {model['band']}, closing error {model['closing_pct']:+.2f}%, "
+          f"vctrl {model['vctrl_v']:.4f} V at lock")
+    if not model["locked"]:
+        print("note: the model did not lock, so lock_time_error_pct has no value")
+    if transistor_us is None:
+        print("note: the transistor run did not lock, so lock_time_error_pct has no value")
+    print(f"model_lock_time_us = {model['lock_us']:.4f}")
+    if transistor_us is not None:
+        print(f"transistor_lock_time_us = {transistor_us:.4f}")
+        print(f"transistor_band = {transistor_band}")
+    print(f"model_band = {model['band']}")
+    print(f"model_closing_error_pct = {model['closing_pct']:.3f}")
+    if model["locked"] and transistor_us is not None:
+        error_pct = abs(model["lock_us"] - transistor_us) / transistor_us * 100
+        print(f"lock_time_error_pct = {error_pct:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

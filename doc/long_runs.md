@@ -118,6 +118,31 @@ figures are not those of the present macro. A second set on the extracted
 core, started at 08:54 UTC with `make crossing_ff_hot_low crossing_ss_hot`,
 was stopped at 09:12 UTC when the DAC unit changed, before it printed.
 
+## Crossings on the extracted core, 2026-12-25
+
+`make -j3 crossings`, started at 13:06 UTC on the circuits of c6e420c
+(floor reference 3.3 uA, DAC unit 3 uA, vco_core extracted; none of the three
+benches holds the logic), three crossings at a time beside other runs. Each
+crossing ran cp_amp_loop, vco_bands and pll_locked on one core and finished
+between 13:29 and 14:02 UTC.
+
+| Crossing | band_low (MHz) | band_high (MHz) | overlap_min | step_room_left (MHz) | f_vctrl0 (MHz) | pump PM (deg) | pll_locked band, vctrl_v, spo_ps |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs | 62.0 | 273.5 | 0.510 | 1.82 | 52.5 | 72.2 | 5, 0.763 V, 25.9 ps |
+| ff, 1.08 V, 85 C, bcs | 76.9 | 377.2 | 0.538 | 7.86 | 58.4 | 66.1 | 4, 0.446 V, 20.5 ps |
+| ff, 1.32 V, -40 C, bcs | 66.2 | 369.4 | 0.572 | 7.24 | 56.2 | 52.1 | 5, 0.436 V, 9.9 ps |
+| tt, 1.2 V, 27 C, wcs | 62.2 | 320.0 | 0.525 | 4.52 | 52.8 | 78.2 | 5, 0.598 V, 44.8 ps |
+| tt, 1.2 V, 27 C, bcs | 66.8 | 344.6 | 0.603 | 8.47 | 55.6 | 66.4 | 5, 0.453 V, not settled |
+
+Every project and specification row that these benches feed held at every
+crossing, band_low at ff, 1.08 V and 85 C among them (76.9 MHz against at
+most 80, on the extracted core). At tt with bcs passives pll_locked found its
+open-loop point (band 5, 0.454 V) and closed the loop, but its mean phase
+still moved 14.5 ps between the last two windows at 3.5 us after closing,
+against the 5 ps that counts as settled, so it printed no spo_ps. The cause
+was not looked into. The crossings are outside CI and no row judges them;
+pending row corner_crossings keeps this one.
+
 ## The drawn core, 2026-12-25
 
 `signoff run signoff/vco_core.toml`, one run each, while the core and its
