@@ -91,7 +91,7 @@ crossing_%: $(COSIM_LIB) $(GDS)
 	$(call SIM,sweeps/crossings.toml cp_amp_loop vco_bands pll_locked --corner $* --samples 0 -j 1)
 
 clean:
-	rm -rf $(COSIM_DIR) $(MODEL_DIR) build/calib_test build/gds
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) build/calib_test build/gds build/flow
 
 # LOGIC FLOW
 # ORFS on calib in build/flow. logic_flow.py calls it as `make -s flow`.
@@ -100,7 +100,9 @@ clean:
 FLOW_FINAL := build/flow/results/ihp-sg13g2/calib/base/6_final.odb
 FLOW_ACTIVITY := build/flow/activity/calib_locked.vcd
 
-flow: $(FLOW_FINAL) $(FLOW_ACTIVITY)
+FLOW_POWER := build/flow/logic_power.txt
+
+flow: $(FLOW_FINAL) $(FLOW_ACTIVITY) $(FLOW_POWER)
 
 # Of the project's files ORFS reads only these.
 $(FLOW_FINAL): rtl/calib.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/run.sh
@@ -112,3 +114,7 @@ $(FLOW_ACTIVITY): $(FLOW_FINAL) model/pll_analog.sv tests/cases/logic_bench_para
 		$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/*.v) \
 		$(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
 	python3 flow/activity.py >&2
+
+# The logic's current at 160 MHz, which pll_lock_post adds to the transistors'
+$(FLOW_POWER): $(FLOW_ACTIVITY) flow/timing.tcl flow/logic_flow.py
+	python3 flow/logic_flow.py --power-file >&2

@@ -39,6 +39,12 @@ export CTS_BUF_DISTANCE = 50
 # against buf_4.
 export CTS_BUF_LIST = sg13g2_buf_2
 
+# Dummy loads that balance the trees cost 3 uW on the VCO net, and the skew
+# is met without them. CTS_ARGS replaces ORFS's arguments, so it repeats them.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load
+
 # FILL
 # Decap cells break rule M1.b, so only plain fillers are placed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

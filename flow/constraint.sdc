@@ -35,12 +35,12 @@ set_max_delay -ignore_clock_latency $vco_period -from [list [get_clocks ref] [ge
 set_false_path -hold -from [list [get_clocks ref] [get_ports ref]] -to $vco_first_stages
 
 # The count is read one reference period after its window closes.
-set count_registers [get_cells -regexp {count\[[0-9]\].*}]
+set count_registers [get_cells -regexp {count_(low|high)\[[0-9]\].*}]
 set_max_delay -ignore_clock_latency $ref_period -from $count_registers -to [get_clocks ref]
 set_false_path -hold -from $count_registers -to [get_clocks ref]
 
 # The watchdog sets the sequencer reset at once, and two reference edges release it.
-set watchdog_register [get_cells -regexp {idle_cycles\[6\].*}]
+set watchdog_register [get_cells -regexp {idle_high\[4\].*}]
 set_max_delay -ignore_clock_latency $ref_period -from $watchdog_register -to [get_cells {reset_meta* seq_reset*}]
 set_false_path -hold -from $watchdog_register -to [get_cells {reset_meta* seq_reset*}]
 

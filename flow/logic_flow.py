@@ -127,15 +127,37 @@ def liberty(corner):
     return lib_dir / name
 
 
-def main():
-    (WORK / "logic_power.txt").unlink(missing_ok=True)
-    make = subprocess.run(["make", "-s", "flow"], cwd=ROOT, stdout=sys.stderr)
-    if make.returncode != 0:
-        raise FlowError("make flow failed")
+def locked_current_ua():
+    """The logic's current at 160 MHz from the power report on the locked loop's activity."""
+    log = openroad(liberty("typ"), "activity", "activity_typ.log",
+                   FLOW_VCD=str(ACTIVITY_VCD), FLOW_VCD_SCOPE=VCD_SCOPE)
+    share = annotated_share(log)
+    if share < MIN_ANNOTATED_SHARE:
+        raise FlowError(f"the VCD annotated {share:.1%} of the pins, check its scope")
+    return supply_current_ua(total_power_w(log)), share
+
+
+def check_results():
     for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", ACTIVITY_VCD):
         if not path.is_file():
             raise FlowError(f"{path} is missing")
     ANALYSIS.mkdir(parents=True, exist_ok=True)
+
+
+def write_power_file():
+    """build/flow/logic_power.txt, which `make flow` builds and pll_lock_post reads."""
+    power = WORK / "logic_power.txt"
+    power.unlink(missing_ok=True)
+    check_results()
+    idd_ua, _ = locked_current_ua()
+    power.write_text(f"logic_idd_ua = {idd_ua:.2f}\n")
+
+
+def main():
+    make = subprocess.run(["make", "-s", "flow"], cwd=ROOT, stdout=sys.stderr)
+    if make.returncode != 0:
+        raise FlowError("make flow failed")
+    check_results()
 
     setup, hold = worst_over_corners(
         [worst_slacks(openroad(liberty(corner), "timing", f"timing_{corner}.log")) for corner in ("slow", "fast")])
@@ -144,14 +166,7 @@ def main():
                                   (LOGS / "5_2_route.log").read_text())
 
     default_ua = supply_current_ua(total_power_w(openroad(liberty("typ"), "power", "power_typ.log")))
-
-    # Activity of the locked loop from the gate-level simulation
-    log = openroad(liberty("typ"), "activity", "activity_typ.log",
-                   FLOW_VCD=str(ACTIVITY_VCD), FLOW_VCD_SCOPE=VCD_SCOPE)
-    share = annotated_share(log)
-    if share < MIN_ANNOTATED_SHARE:
-        raise FlowError(f"the VCD annotated {share:.1%} of the pins, check its scope")
-    idd_ua = supply_current_ua(total_power_w(log))
+    idd_ua, share = locked_current_ua()
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
@@ -159,12 +174,13 @@ def main():
     print(f"logic_idd_ua = {idd_ua:.2f}")
     print(f"logic_idd_default_activity_ua = {default_ua:.2f}")
     print(f"activity_annotated_pct = {100.0 * share:.1f}")
-    (WORK / "logic_power.txt").write_text(f"logic_idd_ua = {idd_ua:.2f}\n")
-
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--power-file"]:
+            write_power_file()
+        else:
+            main()
     except (FlowError, OSError, KeyError) as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         sys.exit(1)

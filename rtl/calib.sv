@@ -48,49 +48,98 @@ module calib (
   end
 
   // VCO DOMAIN: WINDOW SYNCHRONISER AND COUNTER
+  // The low two bits of the count and of the watchdog take every falling VCO edge. Their upper bits
+  // are clocked through a latch and OR gate only on the edges where they can change, which takes
+  // three quarters of the clock power off those flip-flops.
   logic       window;  // reference domain
   logic       window_meta, window_sync, window_last;
   logic [8:0] count;
+  logic [1:0] count_low;
+  logic [6:0] count_high;
+  logic       count_start, count_step;
+  logic       count_high_enable, count_high_open, count_high_clock;
+
+  assign count       = {count_high, count_low};
+  assign count_start = window_sync && !window_last;
+  assign count_step  = window_sync && window_last && count != 9'd511;
 
   always_ff @(negedge vco or negedge en) begin
     if (!en) begin
       window_meta <= 1'b0;
       window_sync <= 1'b0;
       window_last <= 1'b0;
-      count       <= 9'd0;
+      count_low   <= 2'd0;
     end else begin
       window_meta <= window;
       window_sync <= window_meta;
       window_last <= window_sync;
-      if (window_sync) begin
-        if (!window_last) count <= 9'd1;
-        else if (count != 9'd511) count <= count + 9'd1;
-      end
+      if (count_start) count_low <= 2'd1;
+      else if (count_step) count_low <= count_low + 2'd1;
     end
+  end
+
+  // COUNT CLOCK GATE
+  // The latch is open while vco is high and holds the enable through the low phase, so the gated
+  // clock cannot glitch. Saturation is left to the data path to keep the enable short.
+  assign count_high_enable = window_sync && (!window_last || count_low == 2'd3);
+
+  always_latch begin
+    if (vco) count_high_open = count_high_enable;
+  end
+
+  assign count_high_clock = vco || !count_high_open;
+
+  always_ff @(negedge count_high_clock or negedge en) begin
+    if (!en) count_high <= 7'd0;
+    else if (!window_last) count_high <= 7'd0;
+    else if (count != 9'd511) count_high <= count_high + 7'd1;
   end
 
   // VCO DOMAIN: REFERENCE WATCHDOG
   logic       ref_meta, ref_sync, ref_last;
   logic [6:0] idle_cycles;
+  logic [1:0] idle_low;
+  logic [4:0] idle_high;
+  logic       ref_rise, idle_step;
+  logic       idle_high_enable, idle_high_open, idle_high_clock;
   logic       stalled;
+
+  assign idle_cycles = {idle_high, idle_low};
+  assign ref_rise    = ref_sync && !ref_last;
+  assign idle_step   = idle_cycles != WATCHDOG_LIMIT;
 
   always_ff @(negedge vco or negedge en) begin
     if (!en) begin
-      ref_meta    <= 1'b0;
-      ref_sync    <= 1'b0;
-      ref_last    <= 1'b0;
-      idle_cycles <= 7'd0;
+      ref_meta <= 1'b0;
+      ref_sync <= 1'b0;
+      ref_last <= 1'b0;
+      idle_low <= 2'd0;
     end else begin
       ref_meta <= \ref ;
       ref_sync <= ref_meta;
       ref_last <= ref_sync;
-      if (ref_sync && !ref_last) idle_cycles <= 7'd0;
-      else if (idle_cycles != WATCHDOG_LIMIT) idle_cycles <= idle_cycles + 7'd1;
+      if (ref_rise) idle_low <= 2'd0;
+      else if (idle_step) idle_low <= idle_low + 2'd1;
     end
   end
 
+  // WATCHDOG CLOCK GATE
+  assign idle_high_enable = ref_rise || idle_low == 2'd3;  // idle_low is 0 at the limit
+
+  always_latch begin
+    if (vco) idle_high_open = idle_high_enable;
+  end
+
+  assign idle_high_clock = vco || !idle_high_open;
+
+  always_ff @(negedge idle_high_clock or negedge en) begin
+    if (!en) idle_high <= 5'd0;
+    else if (ref_rise) idle_high <= 5'd0;
+    else idle_high <= idle_high + 5'd1;
+  end
+
   // The counter saturates at 64, so bit 6 is a clean flop output that can act as an asynchronous reset.
-  assign stalled = idle_cycles[6];
+  assign stalled = idle_high[4];
 
   // SEQUENCER RESET
   // Asserted at once by en low or a stalled reference, released by two reference edges.
@@ -149,13 +198,42 @@ module calib (
   logic [3:0] bit_mask;
   logic [3:0] band_kept;
   logic       lock_next;
+  logic [8:0] count_read;
+
+  // The count reaches the comparators only while the window is closed, so they stay still while the
+  // VCO counts. Every read comes a full reference period after the window closed.
+  assign count_read = window ? 9'd0 : count;
 
   assign target    = {1'b0, n_div, 3'b000};
-  assign over      = count > target;
-  assign hit       = count == target;
+  assign over      = count_read > target;
+  assign hit       = count_read == target;
   assign bit_mask  = 4'b1000 >> step[1:0];
   assign band_kept = over ? (band & ~bit_mask) : band;
   assign lock_next = (hit && last_hit) ? 1'b1 : (!hit && !last_hit) ? 1'b0 : lock;
+
+  // STEP COUNTS
+  // count_below and count_above load at most once a search step, so their clock is gated as in the
+  // VCO domain, with the latch open while ref is low.
+  logic count_load, count_load_open, count_load_clock;
+
+  assign count_load = n_valid && state == SEARCH && timer == STEP_LAST && step < EXTRA_STEP;
+
+  always_latch begin
+    if (!\ref ) count_load_open = count_load;
+  end
+
+  assign count_load_clock = \ref && count_load_open;
+
+  always_ff @(posedge count_load_clock or posedge seq_reset) begin
+    if (seq_reset) begin
+      count_below <= 9'd0;
+      count_above <= 9'd0;
+    end else if (over) begin
+      count_above <= count_read;
+    end else begin
+      count_below <= count_read;
+    end
+  end
 
   always_ff @(posedge \ref or posedge seq_reset) begin
     if (seq_reset) begin
@@ -164,8 +242,6 @@ module calib (
       step        <= 3'd0;
       band        <= 4'd0;
       band_low    <= 4'd0;
-      count_below <= 9'd0;
-      count_above <= 9'd0;
       below_valid <= 1'b0;
       window      <= 1'b0;
       loop_closed <= 1'b0;
@@ -230,14 +306,7 @@ module calib (
             timer <= 4'd0;
             step  <= step + 3'd1;
 
-            if (step != EXTRA_STEP) begin
-              if (over) begin
-                count_above <= count;
-              end else begin
-                count_below <= count;
-                below_valid <= 1'b1;
-              end
-            end
+            if (step != EXTRA_STEP && !over) below_valid <= 1'b1;
 
             if (step < 3'd3) begin
               band <= band_kept | (bit_mask >> 1);
@@ -252,9 +321,9 @@ module calib (
               if (band_low == 4'd15) begin
                 band <= 4'd15;
               end else if (!below_valid) begin
-                band <= (distance(count, target) <= distance(count_above, target)) ? 4'd0 : 4'd1;
+                band <= (distance(count_read, target) <= distance(count_above, target)) ? 4'd0 : 4'd1;
               end else begin
-                band <= (distance(count_below, target) <= distance(count, target)) ? band_low : band;
+                band <= (distance(count_below, target) <= distance(count_read, target)) ? band_low : band;
               end
               state       <= TRACK;
               loop_closed <= 1'b1;

@@ -35,6 +35,8 @@ ESTIMATE_MARGIN = 0.9
 # A mismatch sample's slot is sized from 0.9 of the nominal band, so a band
 # may sit 15% low (five sigma_ring at slow) before its slot is too short.
 MISMATCH_MARGIN = 0.9
+RETRY_MARGIN = 0.5  # a slot run again has room for half the slowest band found
+SHORT_SLOT = "no whole vco_out period"
 SETTLE = (12e-9, 12e-9)  # after a code change and after a vctrl change, as in vco_core_bands.sp
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -330,7 +332,7 @@ class Runner:
         self.header_text = setting.header.read_text()
         self.cpu_seconds = {}
 
-    def run(self, name, deck, vectors=(), seed=None):
+    def run(self, name, deck, vectors=(), seed=None, tolerate=()):
         """Run one deck in its own folder, with vectors passed through a control block. Returns the log."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -362,6 +364,7 @@ class Runner:
         self.cpu_seconds[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = (folder / "run.log").read_text(errors="replace")
         errors = [match.group(0).strip() for match in ERROR.finditer(text)]
+        errors = [error for error in errors if not any(allowed in error for allowed in tolerate)]
         if result.returncode != 0 or errors:
             reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
             raise ModelBlocksError(f"{name}: simulation failed ({reason}), see {folder / 'run.log'}")
@@ -409,29 +412,52 @@ def nominal_estimate(code, vctrl):
     return ESTIMATE_MARGIN * (FLOOR_HZ + STEP_HZ * code + GAIN_HZ_PER_V * max(vctrl - 0.35, 0.0))
 
 
+def scheduled_frequencies(runner, name, slots, fmin, waits, seed, tolerate_short):
+    """Frequencies of (code, vctrl) slots from one scheduled transient, 0 where a slot held no period."""
+    codes = [code for code, _ in slots]
+    levels = [level for _, level in slots]
+    tolerate = (SHORT_SLOT,) if tolerate_short else ()
+    runner.run(name, "vco_bands.sp", {"slot_code": codes, "slot_vctrl": levels, "slot_settle": waits,
+                                      "slot_fmin": fmin}, seed, tolerate)
+    table = runner.table(name, "vco_bands.dat", ["table_code", "table_vctrl", "table_freq"])
+    if len(table["table_freq"]) != len(slots):
+        raise ModelBlocksError(f"{name}: {len(table['table_freq'])} slots written, expected {len(slots)}")
+    for slot, (code, level) in enumerate(slots):
+        if round(table["table_code"][slot]) != code or abs(table["table_vctrl"][slot] - level) > 1e-6:
+            raise ModelBlocksError(f"{name}: slot {slot} holds the wrong code or vctrl")
+    return list(table["table_freq"])
+
+
 def vco_table(runner, name, points, estimates, settle, seed=None):
     """Band frequencies (codes x points) from one scheduled transient.
 
-    settle gives the wait after a change of code and after a change of vctrl alone.
+    settle gives the wait after a change of code and after a change of vctrl alone. A slot
+    that held no whole period, because the band runs slower than its estimate, is run again
+    with room for half the lowest frequency found.
     """
     code_settle, vctrl_settle = settle
-    codes = [code for code in range(CODES) for _ in points]
-    levels = [level for _ in range(CODES) for level in points]
-    waits = [vctrl_settle if slot and codes[slot] == codes[slot - 1] else code_settle for slot in range(len(codes))]
+    slots = [(code, level) for code in range(CODES) for level in points]
+    waits = [vctrl_settle if index and slots[index][0] == slots[index - 1][0] else code_settle
+             for index in range(len(slots))]
     fmin = [estimates[code][index] for code in range(CODES) for index in range(len(points))]
-    runner.run(name, "vco_bands.sp", {"slot_code": codes, "slot_vctrl": levels, "slot_settle": waits,
-                                      "slot_fmin": fmin}, seed)
-    table = runner.table(name, "vco_bands.dat", ["table_code", "table_vctrl", "table_freq"])
-    if len(table["table_freq"]) != len(codes):
-        raise ModelBlocksError(f"{name}: {len(table['table_freq'])} slots written, expected {len(codes)}")
+    frequencies = scheduled_frequencies(runner, name, slots, fmin, waits, seed, tolerate_short=True)
+
+    short = [index for index, frequency in enumerate(frequencies) if not frequency > 0]
+    if short:
+        found = [frequency for frequency in frequencies if frequency > 0]
+        slowest = min(found) if found else FLOOR_HZ
+        again = scheduled_frequencies(runner, f"{name}_again", [slots[index] for index in short],
+                                      [RETRY_MARGIN * slowest] * len(short), [code_settle] * len(short),
+                                      seed, tolerate_short=False)
+        for index, frequency in zip(short, again):
+            frequencies[index] = frequency
+
     bands = [[0.0] * len(points) for _ in range(CODES)]
-    for slot, frequency in enumerate(table["table_freq"]):
-        code, index = divmod(slot, len(points))
-        if round(table["table_code"][slot]) != code or abs(table["table_vctrl"][slot] - points[index]) > 1e-6:
-            raise ModelBlocksError(f"{name}: slot {slot} holds the wrong code or vctrl")
+    for index, frequency in enumerate(frequencies):
+        code, column = divmod(index, len(points))
         if not frequency > 0:
-            raise ModelBlocksError(f"{name}: no frequency for code {code} at vctrl {points[index]:.2f} V")
-        bands[code][index] = frequency
+            raise ModelBlocksError(f"{name}: no frequency for code {code} at vctrl {points[column]:.2f} V")
+        bands[code][column] = frequency
     return bands
 
 
