@@ -53,7 +53,8 @@ list (``signoff/pending``).
        resets the sequencer and lock asynchronously, and returning reference
        edges release it.
      - ``tests/test_calib_cosim.py`` (reference stopped while locked);
-       logic_bench cases (*not yet run*)
+       logic_bench cases reference_stopped_during_search and
+       reference_stopped_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
    * - 5
      - A power-up with en already high never resets the logic, which can
        wake in a closed-loop state with lock high.
@@ -61,8 +62,10 @@ list (``signoff/pending``).
      - en must be low while vdd ramps (datasheet). The sequencer leaves idle
        on the synchronised level of en, unused states go to idle and lock is
        low outside tracking.
-     - logic_reset and a logic_bench case from every state encoding
-       (*not yet run*)
+     - logic_reset, run: unknown_bits = 0 (13:21 UTC); logic_bench cases
+       power_up_state_0 to 7 and state_0 to 7_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md).
+       Their first run failed six of them, fixed in calib
+       (doc/failures/calib_state_upsets.md)
    * - 6
      - R = 65 kohm, C1 = 10 pF and C2 = 0.8 pF give only 42 to 47 degrees of
        loop phase margin once the sampling delay is counted.
@@ -91,17 +94,16 @@ list (``signoff/pending``).
      - Two transmission gates reach both capacitors from a 9 kohm divider that
        is on only while hold and en are high, with 8 reference periods of
        precharge.
-     - ``pll_lock`` (first enable, every corner, doc/long_runs.md); a
-       logic_bench case with en toggled after lock
-       (*not yet run*)
+     - ``pll_lock`` (first enable, every corner, doc/long_runs.md); logic_bench
+       case en_low_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
    * - 10
      - n sampled on one edge with no synchroniser can read 15 to 16 as 31 or
        0 and lock at the wrong frequency with lock high.
      - minor
      - n must be stable while en is high (datasheet). It is sampled on two
        consecutive reference edges and must agree, then limited to 8 to 20.
-     - ``tests/test_calib_cosim.py`` (limits of n); a logic_bench case that
-       changes n near en (*not yet run*)
+     - ``tests/test_calib_cosim.py`` (limits of n); logic_bench cases
+       n_change_* and n_0, 7, 21 and 31_limited, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
    * - 11
      - A reference that stops during the search saturates the count, clears
        every bit and leaves a wrong band that is never retried.
@@ -109,7 +111,7 @@ list (``signoff/pending``).
      - The watchdog of finding 4 and a missing lock 8 windows after the loop
        closes both restart calibration.
      - ``tests/test_calib_cosim.py`` (no lock after 8 windows); logic_bench
-       case (*not yet run*)
+       case reference_stopped_during_search, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
 
 Cases from a second reading
 ---------------------------
@@ -134,8 +136,9 @@ Three more cases were found by reading the plan and the specification.
      - In tracking, calibration restarts at the precharge whenever lock has
        been low for 8 consecutive windows, whether or not it rose before.
      - ``tests/test_calib_cosim.py``, test_lock_lost_after_rising_restarts_precharge
-       (a fake VCO moves by 6 MHz after lock); the same case in the
-       logic_bench (*not yet run*)
+       (a fake VCO moves by 6 MHz after lock); logic_bench cases
+       vco_step_up_40pct and vco_step_down_30pct, which must restart
+       calibration, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
    * - S2
      - idd_ua held only the transistor current, so a macro over 0.6 mA with
        its logic could pass the supply row.
