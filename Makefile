@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 GDS := build/gds/vco_core.gds
 
-.PHONY: all lint clean model model_agreement pll_lock_tt pll_lock_corners pll_locked_samples crossings
+.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings
 
 all: $(COSIM_LIB) $(GDS) model flow
 
@@ -82,6 +82,14 @@ pll_locked_samples: $(COSIM_LIB) $(GDS)
 # The model against pll_lock's deck at N = 16, typical, about an hour of one core
 model_agreement: $(COSIM_LIB) $(GDS) $(MODEL_DIR)/model_sweep.vvp
 	$(call SIM,sweeps/model_agreement.toml model_agreement --corner tt)
+
+# DATASHEET
+# From the sign-off run in build/signoff; RUN names it, for example
+# make datasheet RUN=".ci/run of 1234abc, 14:00 UTC on 2026-12-25"
+datasheet:
+	@test -n "$(RUN)" || { echo "error: RUN must name the sign-off run" >&2; exit 1; }
+	python3 -m shale_lock.datasheet --run "$(RUN)" --signoff build/signoff --out doc/datasheet.md
+	python3 -m shale_lock.plots --signoff build/signoff --out doc/
 
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out; `make -j5 crossings` runs the five at once

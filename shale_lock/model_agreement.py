@@ -13,6 +13,24 @@ N = 16
 TAIL = "0.2u"  # run end after lock first rises
 
 
+def with_root(text, folder):
+    """The text with $ROOT set, and each project file it includes copied the same way into folder.
+
+    signoff sets $ROOT in a deck and its includes; a command bench runs ngspice itself, so it
+    sets it here, and the d_cosim library's path in spice/calib.spice among them.
+    """
+    def copy_include(match):
+        source = Path(match.group(1).replace("$ROOT", str(ROOT)))
+        if not source.is_file():
+            raise model_bench.ModelError(f"{source}: included by {DECK.name} but missing")
+        target = folder / source.name
+        target.write_text(source.read_text().replace("$ROOT", str(ROOT)))
+        return f".include {target}"
+
+    text = re.sub(r"^\.include\s+(\$ROOT/\S+)", copy_include, text, flags=re.M | re.I)
+    return text.replace("$ROOT", str(ROOT))
+
+
 def transistor_deck(setting, folder):
     """pll_lock's deck with the run ending 0.2 us after lock first rises."""
     lines = DECK.read_text().splitlines()
@@ -20,7 +38,7 @@ def transistor_deck(setting, folder):
     body, count = re.subn(r"^\.csparam lock_tail = \S+", f".csparam lock_tail = {TAIL}", body, flags=re.M)
     if count != 1:
         raise model_bench.ModelError(f"{DECK.name}: no lock_tail line to set")
-    body = body.replace("$ROOT", str(ROOT))
+    body = with_root(body, folder)
     (folder / "body.sp").write_text(body + "\n")
 
     netlist = setting.netlist.read_text()

@@ -45,7 +45,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                   r"failed!|^Too (few|many) parameters for subcircuit|no whole vco_out period", re.I | re.M)
+                   r"failed!|^Too (few|many) parameters for subcircuit|no whole vco_out period|"
+                   r"Cannot open shared library|failed to load simulation binary", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 

@@ -118,10 +118,11 @@ spacing, which the kit's KLayout deck run by signoff holds.
 ## Set-up
 
 Two commands set up a fresh machine and run the design. The first builds the
-logic library and the drawn core's GDS and runs the main bench (pll_lock) at
-typical, which took 76 minutes of one core under CI's full load (`.ci/run`
-of 93878be); its figures are printed and its log stays in build/runs. The second runs the tests, which is also the test command that
-`.ci/run` calls.
+logic library, the drawn core's GDS, the model and the routed logic (the
+flow takes about 3 minutes) and runs the main bench (pll_lock) at typical,
+which took 76 minutes of one core under CI's full load (`.ci/run` of
+93878be); its figures are printed and its log stays in build/runs. The
+second runs the tests, which is also the test command that `.ci/run` calls.
 
 ```
 python3 -m pip install -r requirements.txt && make pll_lock_tt
@@ -134,45 +135,49 @@ signoff/shale_lock.toml`). Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
 
+Longer runs are make targets whose results doc/long_runs.md records:
+`make pll_lock_corners`, `make pll_locked_samples`, `make -j5 crossings`
+and `make model_agreement`. `make datasheet` writes doc/datasheet.md and its
+plots from the sign-off run in build/signoff.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, the top netlist `shale_lock.spice` and the logic's co-simulation wrapper `calib.spice` |
 | rtl/ | `calib.sv` and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts |
-| shale_lock/ | Measurement code and the sizing script with its generated tables |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| sweeps/ | Configurations for runs outside CI (the corner crossings) |
-| tests/ | pytest tests, their inputs and the planted faults |
-| doc/ | Design review table and design notes |
+| model/ | The real-number model of the analog loop, `pll_analog.sv` |
+| benches/ | ngspice decks and their post scripts, the model's block decks (benches/model), the model sweep, the logic bench and the reset test |
+| flow/ | The ORFS configuration, SDC and scripts of the logic, with its activity testbench |
+| layout/ | The drawing script of vco_core and its plot |
+| shale_lock/ | Measurement code, the model and agreement benches, the datasheet and plot generators, and the sizing script with its generated tables |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| sweeps/ | Configurations for runs outside CI (the corner crossings and the model agreement) |
+| tests/ | pytest tests, their inputs (tests/cases) and the planted faults |
+| doc/ | Datasheet, design review table, design failure notes, long-run records and plots |
 
 ## Skipped and not yet built
 
-The specification is not yet built in full. Every part and row that is
-missing stands in `signoff/pending`, which `.ci/run` prints. In short:
+Every part and row of the specification is built. What is not met or not
+run in CI stands in `signoff/pending`, which `.ci/run` prints. In short:
 
-- The real-number model, its two benches, the logic bench, the reset test and
-  the OpenROAD flow of the logic are not built, so their rows have no figure.
+- model_agreement runs pll_lock's deck once more, about an hour of one core,
+  so it runs as `make model_agreement` and stays out of `.ci/run` until
+  pll_lock fits its CPU budget. Its row is listed as pending with the figure
+  of its last run (doc/long_runs.md).
 - Only the VCO core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.
-- The datasheet is not built, and two of the four planted faults (the
-  model's and the logic's) wait for their parts. The circuit fault (a Miller
-  capacitor drawn at a tenth of its side) and the layout fault (a DAC unit's
-  drain left open, caught by LVS) are planted.
-- The supply current row adds the plan's 105 uA estimate for the logic,
-  because the logic runs in d_cosim and draws no current there. The flow's
-  power report will replace it.
 - The crossings outside CI (`make -j5 crossings`: ss at 85 C, ff at 1.08 V
   and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) ran
-  on earlier circuits, before the core was drawn (doc/long_runs.md). The
-  band_low miss at ff, 1.08 V and 85 C was mended on the schematic with a
-  smaller floor (75.7 MHz against 80), and the crossings have not yet been
-  run on the extracted core.
-- The ring nodes carry 5.4 to 11.0 fF of wiring once extracted, more than
-  the plan's 10% of their load, and the floor now holds the ring at 45.5 MHz
-  at slow with vctrl at 0 V, under the plan's 50 MHz. Both stand in
-  signoff/pending.
+  on the extracted core on 2026-12-25 and every row they feed held, band_low
+  at ff, 1.08 V and 85 C at 76.9 MHz among them. At tt with bcs passives
+  pll_locked did not settle within 3.5 us (doc/long_runs.md).
+- Plan figures that are not met: the ring nodes carry 5.4 to 11.0 fF of
+  wiring once extracted, more than the plan's 10% of their load; the floor
+  holds the ring at 45.5 MHz at slow with vctrl at 0 V, under the plan's
+  50 MHz; the PFD's reset pulse is 0.39 to 0.88 ns against the plan's
+  200 ps; and pll_lock and vco_bands take longer than their CPU budgets.
+- The stretch row vctrl_ripple is missed at tt and slow.
 - No own script measures the kit's rules LU.b and the wide-metal spacing.
   signoff's DRC runs the kit's KLayout deck, which holds both rules, and the
   project keeps no second copy of a check that signoff makes.

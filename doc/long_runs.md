@@ -217,3 +217,40 @@ vco_bands samples gave overlap_min from 0.429 to 0.600.
 started at 10:45 UTC, empty HOME, 121 tests passed, the same verdicts and
 pll_lock figures as above, in 4,501 s of wall time. All ten pll_locked
 samples settled within 3.5 us and gave spo_ps from 4.7 to 105.8 ps.
+
+## The model bench, 2026-12-25
+
+`signoff sim signoff/shale_lock.toml model --corner C`, one run each, while
+the bench was built. The first three band decks drove the core from a copy
+of the bias chain; from 14:16 UTC the deck uses the bias block itself, so
+its mismatch enters the draws' spread.
+
+| Started (UTC) | Corner | Band deck | vctrl_min_v, vctrl_max_v | lock_time_max_us | calibration_failures | sigma_ring, sigma_step | Loop phase margin, least |
+|---|---|---|---|---|---|---|---|
+| 13:53 | tt | bias copy | 0.508, 0.686 | 9.71 | 0 of 200 | 0.026, 0.124 | 50.0 deg |
+| 14:06 | slow | bias copy | 0.451, 0.600 | 9.71 | 0 of 200 | 0.030, 0.126 | 54.9 deg |
+| 14:06 | fast | bias copy | 0.539, 0.744 | 9.71 | 0 of 200 | 0.023, 0.134 | 49.8 deg |
+| 14:28 | tt | bias block | 0.509, 0.685 | 9.71 | 0 of 200 | 0.040, 0.115 | 49.9 deg |
+
+The block runs took 502, 474 and 597 s of CPU at tt, slow and fast (the
+runs of 13:54 to 14:13 UTC in the bench's development), and the model's
+sweep of 201 x 13 calibrations about 2 to 3 minutes more.
+
+The planted fault dac_unit_half (the DAC unit's mirror at half its width)
+was run by hand on a patched copy of the tree: at tt (14:16 UTC)
+calibration_failures was 1 with every other model row met, and at slow
+(14:28 UTC) calibration_failures was 199, vctrl_max_v 0.925 V and three of
+the thirteen N did not lock within 16 us. An earlier slow run of the same
+copy (14:21 UTC) stopped when a band ran slower than the slot the bench had
+sized for it; the band deck now runs such a slot again with room for half
+the slowest band found.
+
+## model_agreement, 2026-12-25
+
+`make model_agreement` (sweeps/model_agreement.toml), one run, on a copy of
+the tree outside the repository so that edits made meanwhile did not reach
+it.
+
+| Started (UTC) | Tree | Result |
+|---|---|---|
+| 14:16 | 6b7ba3e | no figure: the model locked at 8.81 us in band 5 (closing error +3.86%), but the transistor run had no logic, because the path of the d_cosim library in spice/calib.spice kept its $ROOT, which signoff sets in a deck's includes and the command bench did not; ngspice went on without the library and the loop never calibrated (2,876 s of analysis time). The bench now sets $ROOT in the files that the deck includes, and a log line saying that a library failed to load voids the run |
