@@ -297,7 +297,7 @@ def lock_times(values, corners):
                      for c in corners)
 
 
-def render(label, root, signoff):
+def render(label, root, signoff, noise_folder=None, noise_label=None):
     configurations = [read_configuration(root, name) for name in CONFIGS]
     values = {name: read_values(signoff / name / "spec" / "values.csv") for name in CONFIGS}
     pending = read_pending(root / "signoff" / "pending")
@@ -315,7 +315,10 @@ def render(label, root, signoff):
     flow = bench_runs(signoff, "shale_lock", "logic_flow")
     logic_ua = next((figures["logic_idd_ua"] for figures in flow.values() if "logic_idd_ua" in figures), None)
     locks = bench_runs(signoff, "shale_lock", "pll_lock")
+    # vco_noise feeds no row, so signoff run leaves it out; its figures may come from a run of its own
     noise = bench_runs(signoff, "shale_lock", "vco_noise")
+    if noise_folder is not None:
+        noise = bench_runs(noise_folder.parent, noise_folder.name, "vco_noise")
 
     out = []
     out.append("# Shale-lock datasheet\n")
@@ -406,6 +409,8 @@ def render(label, root, signoff):
                "held at its switching point, from .noise, is turned into period jitter through the measured "
                "Kvco and the stage current (benches/vco_noise.sp). It covers the VCO and its bias chain, not "
                "the pump or the filter.\n")
+    if noise and noise_label:
+        out.append(f"These figures come from the {noise_label}, not from the {label}.\n")
     if noise:
         out.append(table(["Figure", "Unit"] + corners + ["Source"], [
             ["Period jitter, rms", "ps"] + per_corner(noise, corners, "period_jitter_ps")
@@ -432,9 +437,13 @@ def main(argv=None):
     parser.add_argument("--signoff", required=True, type=Path, help="signoff's output folder")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--root", type=Path, default=ROOT, help="project root with signoff/ and README.md")
+    parser.add_argument("--noise", type=Path, help="a signoff sim folder with vco_noise runs, which signoff run leaves out")
+    parser.add_argument("--noise-run", help="the run that made the vco_noise folder")
     args = parser.parse_args(argv)
     try:
-        text = render(args.run, args.root, args.signoff)
+        if (args.noise is None) != (args.noise_run is None):
+            parser.error("--noise and --noise-run go together")
+        text = render(args.run, args.root, args.signoff, args.noise, args.noise_run)
     except (DatasheetError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

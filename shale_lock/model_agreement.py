@@ -61,8 +61,12 @@ def transistor_lock(setting, folder):
     if result.returncode != 0 or errors:
         reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
         raise model_bench.ModelError(f"pll_lock run failed ({reason}), see {folder / 'run.log'}")
+    return read_lock(folder, setting.vdd)
 
-    level = setting.vdd / 2
+
+def read_lock(folder, vdd):
+    """Lock time (en to lock's first rise, us) and band code from pll_lock's trace, or None, None."""
+    level = vdd / 2
     trace = measure.read_columns(folder / "pll_lock_slow.txt", ["en", "lock", "band"])
     t = trace["time"]
     start = measure.first_crossing(t, trace["en"], level, "rise")
@@ -71,7 +75,10 @@ def transistor_lock(setting, folder):
     if len(rises) == 0:
         return None, None
     rise = float(rises[0])
-    band = float(measure.np.interp(rise, t, trace["band"])) / setting.vdd
+    # pll_lock's deck writes the band pins already weighted and scaled to a code
+    band = float(measure.np.interp(rise, t, trace["band"]))
+    if abs(band - round(band)) > 0.1:
+        raise model_bench.ModelError(f"band pins read {band:.3f} at lock, not a code")
     return (rise - start) * 1e6, round(band)
 
 

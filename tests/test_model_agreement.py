@@ -44,3 +44,31 @@ def test_missing_include_fails(tmp_path):
 ])
 def test_a_logic_library_that_fails_to_load_voids_the_run(line):
     assert model_blocks.ERROR.search(line)
+
+
+def write_trace(folder, lock_rise, band):
+    times = [0.0, 0.2e-6, 0.2005e-6, 0.201e-6, 5e-6]
+    rows = [(t, 0.0 if t < 0.2005e-6 else 1.2, 0.0, band) for t in times]
+    if lock_rise is not None:
+        rows += [(lock_rise, 1.2, 0.0, band), (lock_rise + 1e-9, 1.2, 1.2, band),
+                 (lock_rise + 0.2e-6, 1.2, 1.2, band)]
+    lines = [" time en lock band"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    (folder / "pll_lock_slow.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_lock_read_from_the_trace(tmp_path):
+    write_trace(tmp_path, 9.9e-6, 5.0)
+    lock_us, band = model_agreement.read_lock(tmp_path, 1.2)
+    assert lock_us == pytest.approx(9.9 - 0.2005, abs=2e-3)
+    assert band == 5
+
+
+def test_no_lock_gives_no_time(tmp_path):
+    write_trace(tmp_path, None, 5.0)
+    assert model_agreement.read_lock(tmp_path, 1.2) == (None, None)
+
+
+def test_band_between_codes_fails(tmp_path):
+    write_trace(tmp_path, 9.9e-6, 4.5)
+    with pytest.raises(model_bench.ModelError):
+        model_agreement.read_lock(tmp_path, 1.2)
