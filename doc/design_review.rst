@@ -34,7 +34,9 @@ list (``signoff/pending``).
        (``rtl/calib.sv``). The band step is held under 12.6 MHz.
      - ``pll_lock`` row vctrl_at_lock at every corner (0.558 to 0.650 V,
        doc/long_runs.md); the model rows vctrl_every_n_low,
-       vctrl_every_n_high and calibration_draws (*not yet run*)
+       vctrl_every_n_high and calibration_draws, run: vctrl 0.450 to
+       0.747 V over every N at the three corners, no failure in 200 process
+       draws at any corner (.ci/run of ac04dab)
    * - 3
      - CI could not finish in 30 minutes with a planted fault aimed at a
        ``pll_lock`` row.
@@ -54,7 +56,7 @@ list (``signoff/pending``).
        edges release it.
      - ``tests/test_calib_cosim.py`` (reference stopped while locked);
        logic_bench cases reference_stopped_during_search and
-       reference_stopped_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
+       reference_stopped_while_locked, run: ``logic_bench`` in the .ci/run of ac04dab, 47 cases, failures = 0 (doc/logic_bench.md)
    * - 5
      - A power-up with en already high never resets the logic, which can
        wake in a closed-loop state with lock high.
@@ -62,8 +64,8 @@ list (``signoff/pending``).
      - en must be low while vdd ramps (datasheet). The sequencer leaves idle
        on the synchronised level of en, unused states go to idle and lock is
        low outside tracking.
-     - logic_reset, run: unknown_bits = 0 (13:21 UTC); logic_bench cases
-       power_up_state_0 to 7 and state_0 to 7_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md).
+     - logic_reset, run: unknown_bits = 0 (.ci/run of ac04dab); logic_bench cases
+       power_up_state_0 to 7 and state_0 to 7_while_locked, run: ``logic_bench`` in the .ci/run of ac04dab, 47 cases, failures = 0 (doc/logic_bench.md).
        Their first run failed six of them, fixed in calib
        (doc/failures/calib_state_upsets.md)
    * - 6
@@ -71,7 +73,9 @@ list (``signoff/pending``).
        loop phase margin once the sampling delay is counted.
      - minor
      - C1 = 13 pF and C2 = 0.45 pF in ``spice/loop_filter.spice``.
-     - The model's loop figures (*not yet run*)
+     - The model bench's loop phase margin, run: 49.9 to 52.1, 54.9 to
+       57.1 and 49.8 to 51.4 degrees over every N at tt, slow and fast, with
+       half a reference period of sampling delay (.ci/run of ac04dab)
    * - 7
      - C1 as one 10 pF cap_cmim needs 6,667 um2, beyond the 5,625 um2 that
        rule MIM.g allows a device, and no DRC sees a schematic.
@@ -84,8 +88,11 @@ list (``signoff/pending``).
      - minor
      - The budget carries 105 uA for the logic. ``pll_lock`` adds it to the
        simulated current as an estimate (see case S2 below).
-     - ``pll_lock`` figure idd_logic_estimate_ua (doc/long_runs.md); the
-       flow's power report (*not yet run*)
+     - The flow's power report at 160 MHz on the locked loop's simulated
+       activity, run: 253.1 uA, which ``pll_lock`` now adds to idd_ua in
+       place of the estimate (.ci/run of ac04dab). With default activity
+       and no clock gating it was 376.7 uA
+       (doc/failures/logic_power_activity.md)
    * - 9
      - After a re-enable vctrl is not at mid-rail when the first count
        starts, because the divider reached C1 only through R. The divider
@@ -95,7 +102,8 @@ list (``signoff/pending``).
        is on only while hold and en are high, with 8 reference periods of
        precharge.
      - ``pll_lock`` (first enable, every corner, doc/long_runs.md); logic_bench
-       case en_low_while_locked, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
+       case en_low_while_locked, run: ``logic_bench`` in the .ci/run of
+       ac04dab, 47 cases, failures = 0 (doc/logic_bench.md)
    * - 10
      - n sampled on one edge with no synchroniser can read 15 to 16 as 31 or
        0 and lock at the wrong frequency with lock high.
@@ -103,7 +111,7 @@ list (``signoff/pending``).
      - n must be stable while en is high (datasheet). It is sampled on two
        consecutive reference edges and must agree, then limited to 8 to 20.
      - ``tests/test_calib_cosim.py`` (limits of n); logic_bench cases
-       n_change_* and n_0, 7, 21 and 31_limited, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
+       n_change_* and n_0, 7, 21 and 31_limited, run: ``logic_bench`` in the .ci/run of ac04dab, 47 cases, failures = 0 (doc/logic_bench.md)
    * - 11
      - A reference that stops during the search saturates the count, clears
        every bit and leaves a wrong band that is never retried.
@@ -111,7 +119,7 @@ list (``signoff/pending``).
      - The watchdog of finding 4 and a missing lock 8 windows after the loop
        closes both restart calibration.
      - ``tests/test_calib_cosim.py`` (no lock after 8 windows); logic_bench
-       case reference_stopped_during_search, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
+       case reference_stopped_during_search, run: ``logic_bench`` in the .ci/run of ac04dab, 47 cases, failures = 0 (doc/logic_bench.md)
 
 Cases from a second reading
 ---------------------------
@@ -138,17 +146,17 @@ Three more cases were found by reading the plan and the specification.
      - ``tests/test_calib_cosim.py``, test_lock_lost_after_rising_restarts_precharge
        (a fake VCO moves by 6 MHz after lock); logic_bench cases
        vco_step_up_40pct and vco_step_down_30pct, which must restart
-       calibration, run: ``logic_bench`` of 3fbcf02, 47 cases, failures = 0 (13:21 UTC, 2026-12-25, doc/logic_bench.md)
+       calibration, run: ``logic_bench`` in the .ci/run of ac04dab, 47 cases, failures = 0 (doc/logic_bench.md)
    * - S2
      - idd_ua held only the transistor current, so a macro over 0.6 mA with
        its logic could pass the supply row.
      - serious
      - ``pll_lock`` adds the logic's locked-state current to the simulated
-       current before it prints idd_ua. Until the flow's power report
-       exists this is the 105 uA estimate of the plan, printed apart as
-       idd_logic_estimate_ua.
-     - ``pll_lock`` row supply_current (395.2 uA at tt with the estimate,
-       doc/long_runs.md)
+       current before it prints idd_ua. It takes the routed logic's current
+       at 160 MHz from the flow's power report, printed apart as
+       idd_logic_ua, where it first took the plan's 105 uA estimate.
+     - ``pll_lock`` row supply_current, run: 543.2 uA at tt, 290.0 uA of
+       transistors and 253.1 uA of logic (.ci/run of ac04dab)
    * - S3
      - Band overlap and the low end of coverage are judged on the schematic
        only, so a drawn DAC with a larger step from code 7 to 8 would pass.

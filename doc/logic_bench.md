@@ -57,4 +57,4 @@ tests/faults/calib_lock_one_window.patch drops the previous window from the lock
 
 ## Last run
 
-`signoff sim signoff/shale_lock.toml logic_bench logic_reset --corner tt` at 13:21 UTC on 2026-12-25 gave `failures = 0` and `unknown_bits = 0`. Neither bench has corners, so each ran once. The first run, at 13:20 UTC, gave `failures = 6`; the six cases and their fix are in doc/failures/calib_state_upsets.md.
+In the `.ci/run` of ac04dab (started 14:48 UTC on 2026-12-25, calib with its clock gates) the logic bench gave `failures = 0` and the reset test `unknown_bits = 0`, and signoff's planted fault calib_lock_one_window was caught by the logic bench. Neither bench has corners, so each ran once. The first run, at 13:20 UTC, gave `failures = 6`; the six cases and their fix are in doc/failures/calib_state_upsets.md.
