@@ -45,11 +45,11 @@ MODEL_SIMS := $(MODEL_DIR)/model_sweep.vvp $(MODEL_DIR)/logic_bench.vvp $(MODEL_
 
 model: $(MODEL_SIMS)
 
-$(MODEL_DIR)/model_sweep.vvp: benches/model_sweep.sv model/pll_analog.sv rtl/calib.sv
+$(MODEL_DIR)/model_sweep.vvp: benches/model_sweep.sv model/pll_loop.sv model/pll_analog.sv rtl/calib.sv
 	mkdir -p $(MODEL_DIR)
 	$(IVERILOG) -s model_sweep -o $@ $^
 
-$(MODEL_DIR)/logic_bench.vvp: benches/logic_bench.sv model/pll_analog.sv rtl/calib.sv
+$(MODEL_DIR)/logic_bench.vvp: benches/logic_bench.sv model/pll_loop.sv model/pll_analog.sv rtl/calib.sv
 	mkdir -p $(MODEL_DIR)
 	$(IVERILOG) -s logic_bench -o $@ $^
 
@@ -117,7 +117,7 @@ $(FLOW_FINAL): rtl/calib.sv flow/config.mk flow/constraint.sdc flow/make_tracks.
 	flow/run.sh >&2
 
 # Locked-loop activity of the routed netlist with typical cell delays
-$(FLOW_ACTIVITY): $(FLOW_FINAL) model/pll_analog.sv tests/cases/logic_bench_params.txt \
+$(FLOW_ACTIVITY): $(FLOW_FINAL) model/pll_loop.sv model/pll_analog.sv tests/cases/logic_bench_params.txt \
 		$(wildcard flow/*.sv flow/*.py flow/*.tcl flow/*.sh flow/*.mk flow/*.sdc) \
 		$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/*.v) \
 		$(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib)

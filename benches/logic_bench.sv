@@ -18,9 +18,8 @@ module logic_bench;
   logic       hold, pfd_en, div_rst_n, lock, vco, fb, up, dn;
   logic [4:0] n_div;
 
-  calib logic_core (
-      .\ref      (ref_clock),
-      .vco       (vco),
+  pll_loop dut (
+      .ref_clock (ref_clock),
       .en        (en),
       .n         (n),
       .band      (band),
@@ -28,17 +27,7 @@ module logic_bench;
       .pfd_en    (pfd_en),
       .div_rst_n (div_rst_n),
       .n_div     (n_div),
-      .lock      (lock)
-  );
-
-  pll_analog loop (
-      .ref_clock (ref_clock),
-      .en        (en),
-      .band      (band),
-      .hold      (hold),
-      .pfd_en    (pfd_en),
-      .div_rst_n (div_rst_n),
-      .n_div     (n_div),
+      .lock      (lock),
       .vco       (vco),
       .fb        (fb),
       .up        (up),
@@ -117,16 +106,16 @@ module logic_bench;
 
   always @(posedge ref_clock) begin
     #1;
-    if (en && !state_forced && lock === 1'b1 && logic_core.state !== TRACK_CODE)
-      fail($sformatf("lock high in state %0d at %.1f us", logic_core.state, $realtime / 1000.0));
-    if (en && !state_forced && logic_core.state > TRACK_CODE)
-      fail($sformatf("unused state %0d held at %.1f us", logic_core.state, $realtime / 1000.0));
+    if (en && !state_forced && lock === 1'b1 && dut.logic_core.state !== TRACK_CODE)
+      fail($sformatf("lock high in state %0d at %.1f us", dut.logic_core.state, $realtime / 1000.0));
+    if (en && !state_forced && dut.logic_core.state > TRACK_CODE)
+      fail($sformatf("unused state %0d held at %.1f us", dut.logic_core.state, $realtime / 1000.0));
   end
 
   // LOCK DETECTOR SCOREBOARD
-  // Windows of 8 reference periods every 9 start at the edge that closes the loop. The bench counts
+  // Windows of 8 reference periods every 9 start at the edge that closes the dut.loop. The bench counts
   // falling VCO edges in each window on its own, and predicts lock after each window: two counts of
-  // exactly 8N raise it, two other counts drop it, and 8 windows in a row without lock reopen the loop.
+  // exactly 8N raise it, two other counts drop it, and 8 windows in a row without lock reopen the dut.loop.
   int windows_scored = 0;
 
   always @(negedge hold) if (en === 1'b1) score_track();
@@ -184,7 +173,7 @@ module logic_bench;
   // STATE TRACE
   int state_trace[$];
 
-  always @(logic_core.state) state_trace.push_back(logic_core.state);
+  always @(dut.logic_core.state) state_trace.push_back(dut.logic_core.state);
 
   function automatic int first_busy_state();
     foreach (state_trace[i]) if (state_trace[i] != IDLE_CODE) return state_trace[i];
@@ -235,8 +224,8 @@ module logic_bench;
     n_change_time.delete();
     n_change_new.delete();
     set_n(n_value);
-    loop.ring_scale = 1.0;
-    loop.apply_draw();
+    dut.loop.ring_scale = 1.0;
+    dut.loop.apply_draw();
     #300;
     align();
   endtask
@@ -282,19 +271,19 @@ module logic_bench;
     target_hz = ratio * 1.0e7;
     best      = 1.0e30;
     for (int code = 0; code < 16; code++) begin
-      error = loop.vco_frequency(code, loop.hold_v) - target_hz;
+      error = dut.loop.vco_frequency(code, dut.loop.hold_v) - target_hz;
       if (error < 0.0) error = -error;
       if (error < best) best = error;
     end
-    error = loop.vco_frequency(chosen, loop.hold_v) - target_hz;
+    error = dut.loop.vco_frequency(chosen, dut.loop.hold_v) - target_hz;
     if (error < 0.0) error = -error;
 
     // Two counts of 1.25 MHz cover the phase of the counting window.
     if (error > best + 2.5e6)
       fail($sformatf("band %0d is %.2f MHz from %0d MHz at the hold level, nearest band %.2f MHz", chosen,
                      error / 1.0e6, ratio * 10, best / 1.0e6));
-    low_hz  = loop.vco_frequency(chosen, 0.35);
-    high_hz = loop.vco_frequency(chosen, 0.85);
+    low_hz  = dut.loop.vco_frequency(chosen, 0.35);
+    high_hz = dut.loop.vco_frequency(chosen, 0.85);
     if (target_hz < low_hz || target_hz > high_hz)
       fail($sformatf("band %0d spans %.1f to %.1f MHz, not %0d MHz", chosen, low_hz / 1.0e6,
                      high_hz / 1.0e6, ratio * 10));
@@ -306,8 +295,8 @@ module logic_bench;
     int  start, count;
     bit  dropped;
 
-    loop.advance();
-    vctrl_v = loop.vctrl;
+    dut.loop.advance();
+    vctrl_v = dut.loop.vctrl;
     if (vctrl_v < 0.35 || vctrl_v > 0.85) fail($sformatf("vctrl %.3f V at lock", vctrl_v));
     detail($sformatf("lock %.2f us after en, band %0d, vctrl %.3f V, n_div %0d, %0d windows scored so far",
                      ($realtime - t_enable) / 1000.0, band, vctrl_v, n_div, windows_scored));
@@ -377,7 +366,7 @@ module logic_bench;
     start_run(value);
     repeat (6) @(posedge ref_clock);
     #1;
-    if (logic_core.state == SAMPLE_CODE || logic_core.state == IDLE_CODE)
+    if (dut.logic_core.state == SAMPLE_CODE || dut.logic_core.state == IDLE_CODE)
       fail("n not taken within six reference periods of en");
     if (n_div != limited(value)) fail($sformatf("n_div %0d, expected %0d", n_div, limited(value)));
     lock_from(t_enable, limited(value), "en");
@@ -423,7 +412,7 @@ module logic_bench;
     begin_case("en_low_during_search");
     start_run(16);
     #2345.6;
-    if (hold !== 1'b1 || logic_core.state != SEARCH_CODE) fail("search not running when en fell");
+    if (hold !== 1'b1 || dut.logic_core.state != SEARCH_CODE) fail("search not running when en fell");
     drop_enable(250.0);
     enable_again(1'b0);
     end_case();
@@ -459,7 +448,7 @@ module logic_bench;
     fired = 1'b0;
     fork
       begin
-        wait (logic_core.state == IDLE_CODE);
+        wait (dut.logic_core.state == IDLE_CODE);
         fired = 1'b1;
       end
       #2000;
@@ -467,7 +456,7 @@ module logic_bench;
     disable fork;
     #0.001;
     if (!fired) begin
-      fail($sformatf("sequencer still in state %0d 2 us after the reference stopped", logic_core.state));
+      fail($sformatf("sequencer still in state %0d 2 us after the reference stopped", dut.logic_core.state));
     end else begin
       cycles = vco_falls - falls_at_ref_edge;
       if ($realtime - last_ref_edge > 1300.0)
@@ -482,8 +471,8 @@ module logic_bench;
     repeat (4) begin
       #(step);
       check_reset_outputs("while the reference is stopped");
-      if (logic_core.state != IDLE_CODE)
-        fail($sformatf("state %0d while the reference is stopped", logic_core.state));
+      if (dut.logic_core.state != IDLE_CODE)
+        fail($sformatf("state %0d while the reference is stopped", dut.logic_core.state));
     end
   endtask
 
@@ -507,7 +496,7 @@ module logic_bench;
     begin_case("reference_stopped_during_search");
     start_run(16);
     #3000;
-    if (logic_core.state != SEARCH_CODE) fail("search not running when the reference stopped");
+    if (dut.logic_core.state != SEARCH_CODE) fail("search not running when the reference stopped");
     stop_reference(1'b0, 3000.0);
     resume_reference();
     end_case();
@@ -539,21 +528,21 @@ module logic_bench;
     forced_code = code[2:0];
     #30;
     state_forced = 1'b1;
-    $deposit(logic_core.state, forced_code);
+    $deposit(dut.logic_core.state, forced_code);
     #10;
-    if (logic_core.state !== forced_code) fail($sformatf("state %0d not taken", code));
+    if (dut.logic_core.state !== forced_code) fail($sformatf("state %0d not taken", code));
     @(posedge ref_clock);
     #0.001;
     state_forced = 1'b0;
-    if (code > TRACK_CODE && logic_core.state != IDLE_CODE)
-      fail($sformatf("unused code %0d went to state %0d", code, logic_core.state));
+    if (code > TRACK_CODE && dut.logic_core.state != IDLE_CODE)
+      fail($sformatf("unused code %0d went to state %0d", code, dut.logic_core.state));
   endtask
 
   task automatic wait_tracking_lock(input realtime limit, output bit locked);
     locked = 1'b0;
     fork
       begin
-        wait (lock === 1'b1 && logic_core.state == TRACK_CODE);
+        wait (lock === 1'b1 && dut.logic_core.state == TRACK_CODE);
         locked = 1'b1;
       end
       #(limit);
@@ -566,12 +555,12 @@ module logic_bench;
     bit locked;
     begin_case($sformatf("power_up_state_%0d", code));
     start_run(16);
-    wait (logic_core.seq_reset === 1'b0);
+    wait (dut.logic_core.seq_reset === 1'b0);
     force_state(code);
 
     // A forced search or tracking state may run out its own sequence and restart before locking.
     wait_tracking_lock(30000.0, locked);
-    if (!locked) fail($sformatf("no lock within 30 us of release (state %0d)", logic_core.state));
+    if (!locked) fail($sformatf("no lock within 30 us of release (state %0d)", dut.logic_core.state));
     else check_locked(16);
     end_case();
   endtask
@@ -585,7 +574,7 @@ module logic_bench;
     repeat (21) @(posedge ref_clock);
     force_state(code);
     wait_tracking_lock(30000.0, locked);
-    if (!locked) fail($sformatf("no lock within 30 us of release (state %0d)", logic_core.state));
+    if (!locked) fail($sformatf("no lock within 30 us of release (state %0d)", dut.logic_core.state));
     else check_locked(16);
     end_case();
   endtask
@@ -615,13 +604,13 @@ module logic_bench;
 
     fork
       begin
-        wait (logic_core.state == PRECHARGE_CODE);
+        wait (dut.logic_core.state == PRECHARGE_CODE);
         t_accept = $realtime;
       end
       #3000;
     join_any
     disable fork;
-    if (logic_core.state != PRECHARGE_CODE) begin
+    if (dut.logic_core.state != PRECHARGE_CODE) begin
       fail("n never accepted");
     end else begin
       accepted = -1;
@@ -652,8 +641,8 @@ module logic_bench;
     if (!locked) fail("no first lock");
     #1234.5;
     t_step = $realtime;
-    loop.ring_scale = scale;
-    loop.apply_draw();
+    dut.loop.ring_scale = scale;
+    dut.loop.apply_draw();
 
     dropped = 1'b0;
     fork
@@ -681,22 +670,22 @@ module logic_bench;
     if (opened) begin
       t_restart = $realtime;
       detail($sformatf("sequence restarted %.2f us after the step", (t_restart - t_step) / 1000.0));
-      if (logic_core.state != PRECHARGE_CODE)
-        fail($sformatf("state %0d after the restart, expected precharge", logic_core.state));
+      if (dut.logic_core.state != PRECHARGE_CODE)
+        fail($sformatf("state %0d after the restart, expected precharge", dut.logic_core.state));
       fork
         check_full_calibration(t_restart, "the restart");
         lock_from(t_restart, 16, "the restart");
       join
     end else if (must_restart) begin
-      loop.advance();
+      dut.loop.advance();
       fail($sformatf("no restart within ten windows of the step (lock %b, vctrl %.3f V)", lock,
-                     loop.vctrl));
+                     dut.loop.vctrl));
     end else if (lock !== 1'b1) begin
       fail("neither lock nor a restart within ten windows of the step");
     end else begin
-      loop.advance();
+      dut.loop.advance();
       detail($sformatf("loop followed the step, lock again %.2f us after it, vctrl %.3f V",
-                       ($realtime - t_step) / 1000.0, loop.vctrl));
+                       ($realtime - t_step) / 1000.0, dut.loop.vctrl));
       check_track_lock(16);
     end
     end_case();
@@ -708,7 +697,7 @@ module logic_bench;
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "logic_bench: +params=FILE missing");
     verbose = $test$plusargs("verbose");
-    loop.load(params);
+    dut.loop.load(params);
 
     for (int ratio = 8; ratio <= 20; ratio++) case_every_n(ratio);
 

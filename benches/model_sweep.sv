@@ -10,9 +10,8 @@ module model_sweep;
   logic       hold, pfd_en, div_rst_n, lock, vco, fb, up, dn;
   logic [4:0] n_div;
 
-  calib logic_core (
-      .\ref      (ref_clock),
-      .vco       (vco),
+  pll_loop dut (
+      .ref_clock (ref_clock),
       .en        (en),
       .n         (n),
       .band      (band),
@@ -20,17 +19,7 @@ module model_sweep;
       .pfd_en    (pfd_en),
       .div_rst_n (div_rst_n),
       .n_div     (n_div),
-      .lock      (lock)
-  );
-
-  pll_analog loop (
-      .ref_clock (ref_clock),
-      .en        (en),
-      .band      (band),
-      .hold      (hold),
-      .pfd_en    (pfd_en),
-      .div_rst_n (div_rst_n),
-      .n_div     (n_div),
+      .lock      (lock),
       .vco       (vco),
       .fb        (fb),
       .up        (up),
@@ -69,10 +58,10 @@ module model_sweep;
     disable fork;
     locked = lock;
     lock_us = ($realtime - t_enable) / 1000.0;
-    loop.advance();
-    vctrl_v = loop.vctrl;
+    dut.loop.advance();
+    vctrl_v = dut.loop.vctrl;
     band_code = band;
-    closing_pct = (loop.closing_frequency / (n_div * 10.0e6) - 1.0) * 100.0;
+    closing_pct = (dut.loop.closing_frequency / (n_div * 10.0e6) - 1.0) * 100.0;
   endtask
 
   // PROCESS DRAW
@@ -84,17 +73,17 @@ module model_sweep;
   endfunction
 
   task automatic set_draw(input int draw);
-    loop.ring_scale = 1.0;
-    loop.up_scale = 1.0;
-    loop.dn_scale = 1.0;
-    for (int k = 0; k < 15; k++) loop.step_scale[k] = 1.0;
+    dut.loop.ring_scale = 1.0;
+    dut.loop.up_scale = 1.0;
+    dut.loop.dn_scale = 1.0;
+    for (int k = 0; k < 15; k++) dut.loop.step_scale[k] = 1.0;
     if (draw > 0) begin
-      loop.ring_scale = 1.0 + loop.sigma_ring * gauss();
-      for (int k = 0; k < 15; k++) loop.step_scale[k] = 1.0 + loop.sigma_step * gauss();
-      loop.up_scale = 1.0 + loop.sigma_up * gauss();
-      loop.dn_scale = 1.0 + loop.sigma_dn * gauss();
+      dut.loop.ring_scale = 1.0 + dut.loop.sigma_ring * gauss();
+      for (int k = 0; k < 15; k++) dut.loop.step_scale[k] = 1.0 + dut.loop.sigma_step * gauss();
+      dut.loop.up_scale = 1.0 + dut.loop.sigma_up * gauss();
+      dut.loop.dn_scale = 1.0 + dut.loop.sigma_dn * gauss();
     end
-    loop.apply_draw();
+    dut.loop.apply_draw();
   endtask
 
   // SWEEP
@@ -109,7 +98,7 @@ module model_sweep;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("n_first=%d", n_first)) n_first = 8;
     if (!$value$plusargs("n_last=%d", n_last)) n_last = 20;
-    loop.load(params);
+    dut.loop.load(params);
 
     for (int draw = 0; draw <= draws; draw++) begin
       set_draw(draw);

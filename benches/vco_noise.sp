@@ -22,18 +22,13 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * BIAS
-* The bias block is not drawn, so its current chain is repeated here with the
-* sizes of spice/bias.spice, fed by 10 uA from a kit PMOS source as in
-* vco_core_bands. The source's noise is counted with the chain's.
+* The bias block itself, fed by 10 uA from a kit PMOS source as in the other
+* benches. The source's noise is counted with the chain's. The pump and
+* amplifier outputs have no load here and carry no current.
 iref pref 0 10u
 xrefdiode pref pref vdd vdd sg13_lv_pmos w=20u l=2u
 xrefsource ibias pref vdd vdd sg13_lv_pmos w=20u l=2u
-xinsw ibias vdd ndiode vss sg13_lv_nmos w=2u l=0.13u
-xindiode ndiode ndiode vss vss sg13_lv_nmos w=10u l=2u ng=10
-xpref pdiode ndiode vss vss sg13_lv_nmos w=4u l=2u ng=4
-xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=4
-xunit vco_unit pdiode vdd vdd sg13_lv_pmos w=3u l=2u ng=2
-xfloor vco_floor pdiode vdd vdd sg13_lv_pmos w=3.3u l=2u ng=4
+xbias ibias en vco_floor vco_unit icp_up icp_dn iamp vdd vss bias
 
 * ENABLE AND CONTROL
 ven en 0 pwl(0 0 2n 0 3n {vdd})

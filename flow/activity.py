@@ -14,7 +14,7 @@ from logic_flow import ROOT, RESULTS, FlowError  # noqa: E402
 ACTIVITY = VCD.parent
 PARAMS = ROOT / "tests" / "cases" / "logic_bench_params.txt"
 TESTBENCH = ROOT / "flow" / "activity_tb.sv"
-MODEL = ROOT / "model" / "pll_analog.sv"
+MODEL = [ROOT / "model" / "pll_loop.sv", ROOT / "model" / "pll_analog.sv"]
 WINDOWS = 2
 
 
@@ -114,7 +114,7 @@ def main():
 
     image = ACTIVITY / "activity_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-gspecify", "-o", str(image), str(TESTBENCH), str(MODEL),
+        ["iverilog", "-g2012", "-gspecify", "-o", str(image), str(TESTBENCH), *map(str, MODEL),
          *map(str, cell_models()), str(wrapper)],
         capture_output=True, text=True)
     (ACTIVITY / "compile.log").write_text(compile_run.stdout + compile_run.stderr)

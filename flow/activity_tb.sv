@@ -11,11 +11,8 @@ module activity_tb;
   wire  [4:0] n_div;
   logic       vco, fb, up, dn;
 
-  // The netlist names its reference port ref, a keyword in SystemVerilog, so it
-  // is reached here by its escaped name.
-  calib logic_core (
-      .\ref      (ref_clock),
-      .vco       (vco),
+  pll_loop dut (
+      .ref_clock (ref_clock),
       .en        (en),
       .n         (n),
       .band      (band),
@@ -23,17 +20,7 @@ module activity_tb;
       .pfd_en    (pfd_en),
       .div_rst_n (div_rst_n),
       .n_div     (n_div),
-      .lock      (lock)
-  );
-
-  pll_analog loop (
-      .ref_clock (ref_clock),
-      .en        (en),
-      .band      (band),
-      .hold      (hold),
-      .pfd_en    (pfd_en),
-      .div_rst_n (div_rst_n),
-      .n_div     (n_div),
+      .lock      (lock),
       .vco       (vco),
       .fb        (fb),
       .up        (up),
@@ -65,8 +52,8 @@ module activity_tb;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "activity_tb: +params=FILE missing");
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "activity_tb: +vcd=FILE missing");
     if (!$value$plusargs("windows=%d", windows)) windows = 2;
-    if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, logic_core);
-    loop.load(params);
+    if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut.logic_core);
+    dut.loop.load(params);
 
     // en rises 10 ns before a reference edge
     #300;
@@ -86,7 +73,7 @@ module activity_tb;
     // Lock rises as a tracking window ends, so the dump spans whole windows from there.
     // Depth 2 takes the cells' pins, which the power report annotates.
     $dumpfile(vcd);
-    $dumpvars(2, logic_core);
+    $dumpvars(2, dut.logic_core);
     fork
       #(windows * WINDOW_PERIODS * REFERENCE_NS);
       @(negedge lock) $fatal(1, "activity_tb: lock fell at %.1f ns", $realtime);

@@ -13,7 +13,7 @@ REPORTS = WORK / "reports" / "ihp-sg13g2" / "calib" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "calib" / "base"
 ANALYSIS = WORK / "logic_flow"
 ACTIVITY_VCD = WORK / "activity" / "calib_locked.vcd"
-VCD_SCOPE = "activity_tb/logic_core"
+VCD_SCOPE = "activity_tb/dut/logic_core"
 
 SUPPLY_V = 1.2
 

@@ -179,20 +179,13 @@ module pll_analog (
     return lookup(DRAWN_TABLE, code, v < vctrl_grid[0] ? vctrl_grid[0] : v);
   endfunction
 
-  function automatic real pump_up_current(input logic [4:0] weights, input real v);
+  // Sum of the units of the weight bits, from the UP or the DN table
+  function automatic real pump_units(input table_t which, input logic [4:0] weights, input real v);
     real i;
     i = 0.0;
     for (int b = 0; b < BITS; b++)
-      if (weights[b]) i += lookup(UP_TABLE, b, v);
-    return up_scale * i;
-  endfunction
-
-  function automatic real pump_dn_current(input logic [4:0] weights, input real v);
-    real i;
-    i = 0.0;
-    for (int b = 0; b < BITS; b++)
-      if (weights[b]) i += lookup(DN_TABLE, b, v);
-    return dn_scale * i;
+      if (weights[b]) i += lookup(which, b, v);
+    return i;
   endfunction
 
   // LOOP FILTER
@@ -221,8 +214,8 @@ module pll_analog (
 
   task automatic set_pump();
     advance();
-    pump_current = (up ? pump_up_current(n_div, vctrl) : 0.0) -
-                   (dn ? pump_dn_current(n_div, vctrl) : 0.0);
+    pump_current = (up ? up_scale * pump_units(UP_TABLE, n_div, vctrl) : 0.0) -
+                   (dn ? dn_scale * pump_units(DN_TABLE, n_div, vctrl) : 0.0);
   endtask
 
   // VCO

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -53,14 +52,7 @@ def transistor_lock(setting, folder):
     """Lock time (en to lock's first rise) and band of the transistor run."""
     folder.mkdir(parents=True, exist_ok=True)
     transistor_deck(setting, folder)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [match.group(0).strip() for match in model_blocks.ERROR.finditer(text)]
-    if result.returncode != 0 or errors:
-        reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
-        raise model_bench.ModelError(f"pll_lock run failed ({reason}), see {folder / 'run.log'}")
+    model_blocks.run_deck(folder)
     return read_lock(folder, setting.vdd)
 
 

@@ -321,6 +321,20 @@ def kit_cells(netlist_text, decks):
     return "\n".join(found[name] for name in wanted) + "\n"
 
 
+def run_deck(folder, tolerate=()):
+    """Run folder/run.sp in ngspice and return its log, or raise on an error that voids it."""
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERROR.finditer(text)]
+    errors = [error for error in errors if not any(allowed in error for allowed in tolerate)]
+    if result.returncode != 0 or errors:
+        reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
+        raise ModelBlocksError(f"simulation failed ({reason}), see {folder / 'run.log'}")
+    return text
+
+
 class Runner:
     def __init__(self, setting):
         self.setting = setting
@@ -358,18 +372,13 @@ class Runner:
         (folder / "run.sp").write_text("\n".join(wrapper) + "\n")
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_seconds[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (folder / "run.log").read_text(errors="replace")
-        errors = [match.group(0).strip() for match in ERROR.finditer(text)]
-        errors = [error for error in errors if not any(allowed in error for allowed in tolerate)]
-        if result.returncode != 0 or errors:
-            reason = "; ".join(errors[:3]) or f"ngspice exit status {result.returncode}"
-            raise ModelBlocksError(f"{name}: simulation failed ({reason}), see {folder / 'run.log'}")
-        return text
+        try:
+            return run_deck(folder, tolerate)
+        except ModelBlocksError as error:
+            raise ModelBlocksError(f"{name}: {error}") from None
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu_seconds[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     def table(self, name, filename, columns):
         """Columns of a wrdata file that a run wrote, by name."""

@@ -227,7 +227,7 @@ plots from the sign-off run in build/signoff.
 |---|---|
 | spice/ | One block a file, the top netlist `shale_lock.spice` and the logic's co-simulation wrapper `calib.spice` |
 | rtl/ | `calib.sv` and its d_cosim wrapper |
-| model/ | The real-number model of the analog loop, `pll_analog.sv` |
+| model/ | The real-number model of the analog loop, `pll_analog.sv`, and `pll_loop.sv`, which closes calib around it for the benches and the flow's activity run |
 | benches/ | ngspice decks and their post scripts, the model's block decks (benches/model), the model sweep, the logic bench and the reset test |
 | flow/ | The ORFS configuration, SDC and scripts of the logic, with its activity testbench |
 | layout/ | The drawing script of vco_core and its plot |
@@ -282,7 +282,7 @@ times are in doc/failures/pll_lock_cpu_time.md and doc/long_runs.md.
 | logic flow (make flow) | the same `.ci/run` | 167 s of wall time on 2 threads, before sign-off starts |
 | logic_bench, logic_reset, logic_flow | the same `.ci/run` | under 20 s each, the flow being built |
 | vco_core configuration (DRC, LVS, extraction, three band runs, the layout fault) | the same `.ci/run` | under 4 minutes of wall time |
-| vco_noise (not run by `signoff run`, since no row uses it) | `signoff sim`, 16:21 UTC | about 75 s a corner |
+| vco_noise (not run by `signoff run`, since no row uses it) | `signoff sim`, 17:06 UTC | about 75 s a corner |
 | model_agreement (outside CI) | `make model_agreement` | about 10 minutes of block runs and 3,475 s of pll_lock analysis, ending 0.2 us after lock (started 15:18 UTC, beside the `.ci/run`) |
 
 The extracted core adds about 110 transistors (Magic extracts each finger as

@@ -171,15 +171,15 @@ The routed logic draws 253.1 uA at 160 MHz, typical (logic_flow, the flow's powe
 
 ngspice has no periodic noise analysis, so the VCO's period jitter at the locked point (N = 16, 160 MHz) is an estimate: the noise of the starving current and of one ring stage held at its switching point, from .noise, is turned into period jitter through the measured Kvco and the stage current (benches/vco_noise.sp). It covers the VCO and its bias chain, not the pump or the filter.
 
-These figures come from the signoff sim of vco_noise at 16:21 UTC on 2026-12-25, on the circuits of ac04dab, not from the .ci/run of ac04dab, started 14:48 UTC on 2026-12-25.
+These figures come from the signoff sim of vco_noise at 17:06 UTC on 2026-12-25, with the bias block in place of a copy of its chain, not from the .ci/run of ac04dab, started 14:48 UTC on 2026-12-25.
 
 | Figure | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Period jitter, rms | ps | 13.29 | 17.80 | 12.43 | schematic, core extracted, estimate |
-| from the starving current | ps | 12.41 | 12.55 | 11.82 |  |
+| Period jitter, rms | ps | 12.70 | 17.59 | 11.98 | schematic, core extracted, estimate |
+| from the starving current | ps | 11.77 | 12.25 | 11.34 |  |
 | from the ring stages | ps | 4.759 | 12.63 | 3.850 |  |
 | Band |  | 5 | 9 | 4 |  |
-| Kvco at the locked point | MHz/V | 79.95 | 58.86 | 87.02 |  |
+| Kvco at the locked point | MHz/V | 79.62 | 60.43 | 87.51 |  |
 
 ## Plots
 

@@ -255,3 +255,15 @@ it.
 |---|---|---|
 | 14:16 | 6b7ba3e | no figure: the model locked at 8.81 us in band 5 (closing error +3.86%), but the transistor run had no logic, because the path of the d_cosim library in spice/calib.spice kept its $ROOT, which signoff sets in a deck's includes and the command bench did not; ngspice went on without the library and the loop never calibrated (2,876 s of analysis time). The bench now sets $ROOT in the files that the deck includes, and a log line saying that a library failed to load voids the run |
 | 15:18 | ac04dab | lock_time_error_pct 9.27% (met, at most 20): the model locked 8.81 us after en in band 5 with a closing error of +3.86%, the transistors 9.71 us after en in band 5, one tracking window later; 3,475 s of pll_lock analysis time, finished at 16:28 UTC beside the `.ci/run` of ac04dab. The bench printed transistor_band = 4, because it divided the trace's band column, which is already a code, by vdd again; the trace reads 5.00 at the lock's rise, and the bench now reads it as written |
+
+## vco_noise, 2026-12-25
+
+`signoff sim signoff/shale_lock.toml vco_noise`, the three corners at once.
+The deck first drove the core from a copy of the bias chain, as the drawn
+core's own band bench must; in the macro's configuration the bias block is
+at hand, and the deck now uses it.
+
+| Started (UTC) | Bias | Period jitter, rms (tt, slow, fast) | From the starving current | From the ring stages |
+|---|---|---|---|---|
+| 16:21 | chain copy | 13.29, 17.80, 12.43 ps | 12.41, 12.55, 11.82 ps | 4.76, 12.63, 3.85 ps |
+| 17:06 | bias block | 12.70, 17.59, 11.98 ps | 11.77, 12.25, 11.34 ps | 4.76, 12.63, 3.85 ps |
