@@ -113,9 +113,9 @@ module logic_bench;
   end
 
   // LOCK DETECTOR SCOREBOARD
-  // Windows of 8 reference periods every 9 start at the edge that closes the dut.loop. The bench counts
+  // Windows of 8 reference periods every 9 start at the edge that closes the loop. The bench counts
   // falling VCO edges in each window on its own, and predicts lock after each window: two counts of
-  // exactly 8N raise it, two other counts drop it, and 8 windows in a row without lock reopen the dut.loop.
+  // exactly 8N raise it, two other counts drop it, and 8 windows in a row without lock reopen the loop.
   int windows_scored = 0;
 
   always @(negedge hold) if (en === 1'b1) score_track();
@@ -232,6 +232,32 @@ module logic_bench;
 
   task automatic align();
     #(PERIOD - ($realtime - PERIOD * $floor($realtime / PERIOD)));
+  endtask
+
+  // N TAKEN
+  // A value held on two consecutive reference edges after en rose and no later than t
+  function automatic bit n_held(input int value, input realtime t);
+    realtime sample_time;
+    sample_time = t_enable + 10.0;
+    while (sample_time + PERIOD <= t + 0.0001) begin
+      if (n_seen(value, sample_time) && n_seen(value, sample_time + PERIOD)) return 1'b1;
+      sample_time += PERIOD;
+    end
+    return 1'b0;
+  endfunction
+
+  // n_div as the logic took it, judged when the sequence goes on
+  task automatic check_n_taken(input realtime t_accept, input int first, input int second);
+    int accepted;
+    if (n_div < 8 || n_div > 20) fail($sformatf("n_div %0d outside 8 to 20", n_div));
+    accepted = -1;
+    for (int value = 0; value < 32; value++)
+      if (limited(value) == n_div && n_held(value, t_accept)) accepted = value;
+    if (accepted < 0)
+      fail($sformatf("n_div %0d taken %.0f ns after en without two equal samples", n_div,
+                     t_accept - t_enable));
+    if (n_div != limited(first) && n_div != limited(second))
+      fail($sformatf("n_div %0d is neither %0d nor %0d", n_div, first, second));
   endtask
 
   // WAITS WITH A LIMIT
@@ -586,7 +612,6 @@ module logic_bench;
   task automatic case_n_change(input string name, input int first, input int second,
                                input realtime offset);
     realtime t_accept;
-    int      accepted;
     begin_case(name);
     prepare_run(first);
     if (offset < 0.0) begin
@@ -602,6 +627,15 @@ module logic_bench;
       set_n(second);
     end
 
+    wait_accept(t_accept);
+    if (t_accept >= 0.0) check_n_taken(t_accept, first, second);
+    lock_from(t_enable, n_div, "en");
+    end_case();
+  endtask
+
+  // Leaves t_accept at the edge on which the sequence went on, or -1 if it did not within 3 us.
+  task automatic wait_accept(output realtime t_accept);
+    t_accept = -1.0;
     fork
       begin
         wait (dut.logic_core.state == PRECHARGE_CODE);
@@ -610,20 +644,65 @@ module logic_bench;
       #3000;
     join_any
     disable fork;
-    if (dut.logic_core.state != PRECHARGE_CODE) begin
-      fail("n never accepted");
-    end else begin
-      accepted = -1;
-      for (int value = 0; value < 32; value++)
-        if (limited(value) == n_div && n_seen(value, t_accept) && n_seen(value, t_accept - PERIOD))
-          accepted = value;
-      if (accepted < 0)
-        fail($sformatf("n_div %0d taken %.0f ns after en without two equal samples", n_div,
-                       t_accept - t_enable));
-      if (n_div != limited(first) && n_div != limited(second))
-        fail($sformatf("n_div %0d is neither %0d nor %0d", n_div, first, second));
+    if (t_accept < 0.0) fail("n never accepted");
+  endtask
+
+  // N MOVING ACROSS A SAMPLING EDGE
+  // The bits of n move in two groups that straddle the given reference edge after en by lead on
+  // either side, so that edge alone sees the code in between (from 12 to 18 that is 30 or 0).
+  task automatic case_n_skew(input string name, input int first, input int second, input int between,
+                             input int edge_index, input realtime lead);
+    realtime t_accept;
+    begin_case(name);
+    prepare_run(first);
+    state_trace.delete();
+    t_enable = $realtime;
+    en = 1'b1;
+    #(10.0 + (edge_index - 1) * PERIOD - lead);
+    set_n(between);
+    #(2 * lead);
+    set_n(second);
+
+    wait_accept(t_accept);
+    if (t_accept >= 0.0) begin
+      check_n_taken(t_accept, first, second);
+      if (n_div == limited(between) && n_div != limited(first) && n_div != limited(second))
+        fail($sformatf("n_div %0d taken from the code seen on one edge", n_div));
     end
     lock_from(t_enable, n_div, "en");
+    end_case();
+  endtask
+
+  // N MOVING AFTER IT WAS TAKEN
+  // n moves delay after the edge on which the sequence went on. n_div must keep the taken value
+  // through the search and lock at it.
+  task automatic case_n_after_accept(input string name, input int first, input int second,
+                                     input realtime delay);
+    realtime t_accept;
+    int      taken;
+    bit      moved;
+    begin_case(name);
+    start_run(first);
+    wait_accept(t_accept);
+    if (t_accept >= 0.0) begin
+      check_n_taken(t_accept, first, first);
+      taken = n_div;
+      #(delay);
+      set_n(second);
+
+      moved = 1'b0;
+      fork
+        begin
+          @(n_div);
+          moved = 1'b1;
+        end
+        wait (lock === 1'b1);
+        #(LOCK_LIMIT);
+      join_any
+      disable fork;
+      if (moved) fail($sformatf("n_div moved from %0d to %0d after the sequence went on", taken, n_div));
+      lock_from(t_enable, limited(first), "en");
+    end
     end_case();
   endtask
 
@@ -721,6 +800,19 @@ module logic_bench;
     case_n_change("n_change_second_sample", 12, 18, 310.0);
     case_n_change("n_change_between_samples", 12, 18, 260.0);
     case_n_change("n_change_to_illegal", 16, 27, 310.0);
+    case_n_change("n_change_between_first_edges", 12, 18, 60.0);
+    case_n_change("n_change_between_second_edges", 12, 18, 160.0);
+    case_n_skew("n_skew_first_edge_high", 12, 18, 30, 1, 0.05);
+    case_n_skew("n_skew_second_edge_high", 12, 18, 30, 2, 0.05);
+    case_n_skew("n_skew_third_edge_high", 12, 18, 30, 3, 0.05);
+    case_n_skew("n_skew_fourth_edge_high", 12, 18, 30, 4, 0.05);
+    case_n_skew("n_skew_first_edge_low", 12, 18, 0, 1, 0.05);
+    case_n_skew("n_skew_second_edge_low", 12, 18, 0, 2, 0.05);
+    case_n_skew("n_skew_third_edge_low", 12, 18, 0, 3, 0.05);
+    case_n_skew("n_skew_fourth_edge_low", 12, 18, 0, 4, 0.05);
+    case_n_after_accept("n_after_accept_same_edge", 12, 18, 0.0);
+    case_n_after_accept("n_after_accept_hold_window", 12, 30, 0.05);
+    case_n_after_accept("n_after_accept_next_period", 12, 0, 60.0);
 
     case_vco_step("vco_step_up_8pct", 1.08, 1'b0);
     case_vco_step("vco_step_down_8pct", 0.92, 1'b0);

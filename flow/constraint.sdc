@@ -13,8 +13,6 @@ set vco_period [get_property [get_clocks vco] period]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-set_input_delay -clock ref -max [expr 0.2 * $ref_period] [get_ports {n[*]}]
-set_input_delay -clock ref -min 0.0 [get_ports {n[*]}]
 set_output_delay -clock ref -max [expr 0.2 * $ref_period] [all_outputs]
 set_output_delay -clock ref -min 0.0 [all_outputs]
 
@@ -28,6 +26,13 @@ set_input_delay -clock ref 0.0 [get_ports en]
 set_max_delay -ignore_clock_latency $ref_period -from [get_ports en] -to [get_clocks ref]
 set_max_delay -ignore_clock_latency $vco_period -from [get_ports en] -to [get_clocks vco]
 set_false_path -hold -from [get_ports en]
+
+# n is asynchronous too and reaches only its first sampling stage. The bound
+# keeps the skew between its bits small against a reference period.
+set n_first_stages [get_pins -of_objects [get_cells {n_meta*}] -filter "direction == input && name == D"]
+set_input_delay -clock ref 0.0 [get_ports {n[*]}]
+set_max_delay -ignore_clock_latency [expr 0.05 * $ref_period] -from [get_ports {n[*]}] -to $n_first_stages
+set_false_path -hold -from [get_ports {n[*]}]
 
 # window and the reference itself into their VCO-domain first stages
 set vco_first_stages [get_pins -of_objects [get_cells {window_meta* ref_meta*}] -filter "direction == input && name == D"]

@@ -158,26 +158,46 @@ module calib (
   end
 
   // N SAMPLING
-  // n_valid and n_div are cleared by en alone, so a watchdog restart goes straight to precharge.
-  logic [4:0] n_first;
+  // n is asynchronous, and its first stage can take a mix of two codes while the pins move. The
+  // sequence therefore goes on only when two consecutive samples out of the second stage agree, and
+  // n_div loads that registered sample, never the pins. Every register here is cleared by en alone,
+  // so a watchdog restart goes straight to precharge.
+  logic [4:0] n_meta, n_sample, n_last;
   logic       n_valid;
   logic       n_accept;
   state_t     state;
 
-  assign n_accept = (state == SAMPLE) && (n == n_first);
+  assign n_accept = (state == SAMPLE) && (n_sample == n_last);
 
-  always_ff @(posedge \ref or negedge en) begin
+  // SAMPLING CLOCK GATE
+  // These registers are needed only in idle and sample, so their clock is gated as the step counts'
+  // is, with the latch open while ref is low.
+  logic n_enable, n_open, n_clock;
+
+  assign n_enable = state == IDLE || state == SAMPLE;
+
+  always_latch begin
+    if (!\ref ) n_open = n_enable;
+  end
+
+  assign n_clock = \ref && n_open;
+
+  always_ff @(posedge n_clock or negedge en) begin
     if (!en) begin
-      n_first <= 5'd0;
-      n_valid <= 1'b0;
-      n_div   <= N_MIN;
+      n_meta   <= 5'd0;
+      n_sample <= 5'd0;
+      n_last   <= 5'd0;
+      n_valid  <= 1'b0;
+      n_div    <= N_MIN;
     end else begin
-      n_first <= n;
+      n_meta   <= n;
+      n_sample <= n_meta;
+      n_last   <= n_sample;
       if (n_accept) begin
         n_valid <= 1'b1;
-        if (n < N_MIN) n_div <= N_MIN;
-        else if (n > N_MAX) n_div <= N_MAX;
-        else n_div <= n;
+        if (n_sample < N_MIN) n_div <= N_MIN;
+        else if (n_sample > N_MAX) n_div <= N_MAX;
+        else n_div <= n_sample;
       end
     end
   end

@@ -1,9 +1,13 @@
+import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
 import activity  # noqa: E402
 import logic_flow  # noqa: E402
 from logic_flow import FlowError  # noqa: E402
@@ -282,3 +286,54 @@ def test_summary_sdf_error_fails():
 def test_summary_garbled_fails():
     with pytest.raises(FlowError):
         activity.run_summary(SIMULATION_LOG.replace("9.7108", "9.71.08"))
+
+
+# N SAMPLING STRUCTURE
+# Synthesised calib must take n into its first sampling stage alone, so that
+# n_div and the sequencer see only registered samples.
+
+@pytest.fixture(scope="module")
+def synthesised(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("synth")
+    netlist = folder / "calib.json"
+    script = f"read_slang {ROOT / 'rtl' / 'calib.sv'} --top calib; synth -top calib; write_json {netlist}"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, TMPDIR="/tmp"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return json.loads(netlist.read_text())["modules"]["calib"]
+
+
+def pin_loads(module, bit):
+    """(cell type, input port, output bits) of every cell input on one net bit."""
+    loads = []
+    for cell in module["cells"].values():
+        for port, bits in cell["connections"].items():
+            if cell["port_directions"].get(port) == "input" and bit in bits:
+                outputs = [b for name, bs in cell["connections"].items()
+                           if cell["port_directions"].get(name) == "output" for b in bs]
+                loads.append((cell["type"], port, outputs))
+    return loads
+
+
+def test_n_reaches_only_its_first_stage(synthesised):
+    pins = synthesised["ports"]["n"]["bits"]
+    assert len(pins) == 5
+    for index, bit in enumerate(pins):
+        loads = pin_loads(synthesised, bit)
+        assert len(loads) == 1, f"n[{index}] drives {len(loads)} cell inputs: {loads}"
+        kind, port, outputs = loads[0]
+        assert kind.startswith("$_DFF") and port == "D", f"n[{index}] drives {kind}.{port}"
+        assert "n_meta" in synthesised["netnames"], "no n_meta register"
+        assert outputs == [synthesised["netnames"]["n_meta"]["bits"][index]], \
+            f"n[{index}] is not sampled into n_meta[{index}]"
+
+
+def test_pin_loads_see_every_input():
+    module = {"cells": {
+        "flop": {"type": "$_DFF_PN0_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                 "connections": {"C": [2], "D": [5], "Q": [9]}},
+        "gate": {"type": "$_AND_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                 "connections": {"A": [9], "B": [5], "Y": [10]}},
+    }}
+    assert pin_loads(module, 5) == [("$_DFF_PN0_", "D", [9]), ("$_AND_", "B", [10])]
+    assert pin_loads(module, 10) == []
