@@ -33,8 +33,20 @@ xout vco_out clk_out div_clk logic_clk vdd_buf vss out_buffer
 
 * LOADS
 cload clk_out vss 200f ; specified output load
-xdiv div_clk vss vss vss vss vss vdd fb vdd vss divider
 xlogic logic_buf logic_clk vdd vss sg13g2_buf_1
+
+* DIVIDER CLOCK LOAD
+* The divider is held in reset, so only its clock net loads the div_clk tap.
+* Its six flops and clock wire are repeated from spice/divider.spice, each D
+* at the level that the reset count and N = 16 give it. The divider's other
+* 158 devices see no clock and are left out.
+xq0 divq0 div_clk vdd vss vdd vss sg13g2_dfrbpq_1
+xq1 divq1 div_clk vss vss vdd vss sg13g2_dfrbpq_1
+xq2 divq2 div_clk vss vss vdd vss sg13g2_dfrbpq_1
+xq3 divq3 div_clk vss vss vdd vss sg13g2_dfrbpq_1
+xq4 divq4 div_clk vss vss vdd vss sg13g2_dfrbpq_1
+xfb divfb div_clk vss vss vdd vss sg13g2_dfrbpq_1
+cwire_clk div_clk vss 8f
 
 * PUMP AND AMPLIFIER DIODES ON THE BIAS OUTPUTS
 xupdiode icp_up icp_up vdd vdd sg13_lv_pmos w=2u l=2u ; the pump's UP diode
@@ -70,6 +82,7 @@ setplot const
 let vsup = op1.vsupply
 let vhalf = vsup/2
 let ibias_standby_v = op1.vstandby
+print ibias_standby_v
 
 * STAGE NODE CAPACITANCE
 * With en high the ring's operating point has every node at its trip point.
@@ -107,7 +120,6 @@ let cnode = imag(1/v(xvco.r5))/(2*pi*1e10)
 setplot const
 let stagecap[4] = ac5.cnode
 alter @iprobe5[acmag] = 0
-let stage_cap_min_ff = vecmin(stagecap)*1e15
 alter @ven[pwl] = [ 0 0 2n 0 3n $&vsup ]
 
 * SCHEDULE
@@ -198,154 +210,32 @@ alter @vctrl[pwl] = [ $pwlv ]
 tran 200p $&tstop
 rusage all
 
-* RISING CROSSINGS OF CLK_OUT
-* Crossing times come from vector arithmetic, not from meas, which prints a
-* line for every call.
-let tall = time
-let npoints = length(tall)
-let vbefore = v(clk_out)[0,npoints-2]
-let vafter = v(clk_out)[1,npoints-1]
-let tbefore = tall[0,npoints-2]
-let tafter = tall[1,npoints-1]
-let rising = (vbefore lt vhalf)*(vafter ge vhalf)
-let tcross = tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30)
-let tnever = 1
+* RECORDS FOR THE POST SCRIPT
+* The crossings and every band figure are taken from these files by
+* benches/vco_bands_post.py.
+let out = v(clk_out)
+let enable = v(en)
+let i_core = i(vmeascore)
+let i_buffer = i(vmeasbuf)
+let i_bias = i(vmeasbias)
+* Ten digits keep time to 0.1 fs over a few microseconds
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+wrdata vco_bands_trace.txt out enable i_core i_buffer i_bias
 
-* START-UP FROM THE STOP STATE
-let ven0 = v(en)[0,npoints-2]
-let ven1 = v(en)[1,npoints-1]
-let enrise = (ven0 lt vhalf)*(ven1 ge vhalf)
-let ten = vecmin((tbefore + (vhalf - ven0)*(tafter - tbefore)/(ven1 - ven0 + 1e-30))*enrise + tnever*(1 - enrise))
-let anyedge = ((vbefore lt vhalf)*(vafter ge vhalf) + (vbefore gt vhalf)*(vafter le vhalf))*(tbefore ge ten)
-let tfirstedge = vecmin((tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30))*anyedge + tnever*(1 - anyedge))
+setplot new
+let slot = vector(35)
+let table_code = const.slotcode
+let table_vctrl = const.slotvin
+let table_start = const.slotstart
+let table_stop = const.slotend
+let table_periods = const.slotperiods
+wrdata vco_bands_slots.txt table_code table_vctrl table_start table_stop table_periods
 
-* PERIODS IN EVERY SLOT
-let freq = 0*vector(35)
-let periodstart = 0*vector(35)
-let periodend = 0*vector(35)
-let failures = 0
-let s = 0
-while s lt nslots
-  let tfrom = slotstart[s]
-  let tlast = slotend[s]
-  let periods = slotperiods[s]
-  let later = rising*(tcross gt tfrom)
-  let first = vecmin(tcross*later + tnever*(1 - later))
-  let edge = first
-  let k = 0
-  while k lt periods
-    let later = later*(tcross gt edge)
-    let edge = vecmin(tcross*later + tnever*(1 - later))
-    let k = k + 1
-  end
-  if first gt tfrom & edge gt first & edge lt tlast
-    let freq[s] = periods/(edge - first)/1e6
-    let periodstart[s] = first
-    let periodend[s] = edge
-  else
-    let failures = failures + 1
-    let code = slotcode[s]
-    let vin = slotvin[s]
-    echo "error: no whole clk_out period in slot $&s (code $&code, vctrl $&vin)"
-  end
-  let s = s + 1
-end
-
-if ten ge tnever | tfirstedge ge slotstart[0]
-  let failures = failures + 1
-  echo "error: no clk_out edge between en rising and the first slot"
-end
-
-* SUPPLY CURRENTS AND EDGES AT THE CODE 8 MID POINT
-if failures eq 0
-  let window = (tbefore ge periodstart[32])*(tafter le periodend[32])
-  let dt = (tafter - tbefore)*window
-  let icore = mean(dt*(i(vmeascore)[0,npoints-2] + i(vmeascore)[1,npoints-1])/2)/mean(dt)
-  let ibuf = mean(dt*(i(vmeasbuf)[0,npoints-2] + i(vmeasbuf)[1,npoints-1])/2)/mean(dt)
-  let ibiasblock = mean(dt*(i(vmeasbias)[0,npoints-2] + i(vmeasbias)[1,npoints-1])/2)/mean(dt)
-  let vlow = 0.1*vsup
-  let vhigh = 0.9*vsup
-  let crosslow = (vbefore lt vlow)*(vafter ge vlow)*(tbefore ge periodstart[32])
-  let tlow = vecmin((tbefore + (vlow - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30))*crosslow + tnever*(1 - crosslow))
-  let crosshigh = (vbefore lt vhigh)*(vafter ge vhigh)*(tbefore ge tlow)
-  let thigh = vecmin((tbefore + (vhigh - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30))*crosshigh + tnever*(1 - crosshigh))
-  let fallhigh = (vbefore gt vhigh)*(vafter le vhigh)*(tbefore ge thigh)
-  let tfallhigh = vecmin((tbefore + (vhigh - vbefore)*(tafter - tbefore)/(vafter - vbefore - 1e-30))*fallhigh + tnever*(1 - fallhigh))
-  let falllow = (vbefore gt vlow)*(vafter le vlow)*(tbefore ge tfallhigh)
-  let tfalllow = vecmin((tbefore + (vlow - vbefore)*(tafter - tbefore)/(vafter - vbefore - 1e-30))*falllow + tnever*(1 - falllow))
-  if tlow lt periodstart[32] | thigh lt tlow | tfallhigh lt thigh | tfalllow lt tfallhigh | tfalllow gt periodend[32]
-    let failures = failures + 1
-    echo "error: no whole clk_out edge pair at the code 8 mid point"
-  end
-end
-
-* FIGURES
-if failures eq 0
-  let flow = freq[0,15]
-  let fhigh = freq[16,31]
-  let k = 0
-  while k lt 16
-    let fhigh[k] = freq[31 - k]
-    let k = k + 1
-  end
-  let spans = fhigh - flow
-  let steplow = abs(flow[1,15] - flow[0,14])
-  let stephigh = abs(fhigh[1,15] - fhigh[0,14])
-  let narrower = spans[0,14]
-  let k = 0
-  while k lt 15
-    if spans[k + 1] lt narrower[k]
-      let narrower[k] = spans[k + 1]
-    end
-    let bandlow = flow[k]
-    let bandhigh = fhigh[k]
-    echo "band $&k: $&bandlow to $&bandhigh MHz"
-    let k = k + 1
-  end
-  let bandlow = flow[15]
-  let bandhigh = fhigh[15]
-  echo "band 15: $&bandlow to $&bandhigh MHz"
-  if vecmin(narrower) gt 0
-    let coverage_low_mhz = flow[0]
-    let coverage_high_mhz = fhigh[15]
-    let overlap_min = vecmin((fhigh[0,14] - flow[1,15])/narrower)
-    let band_step_max_mhz = vecmax(steplow)
-    if vecmax(stephigh) gt band_step_max_mhz
-      let band_step_max_mhz = vecmax(stephigh)
-    end
-    let kvco_mhz_per_v = (freq[33] - freq[32])/0.1
-    let step_room_mhz = 2*0.14*kvco_mhz_per_v
-    let step_room_left_mhz = step_room_mhz - band_step_max_mhz
-    let startup_ns = (tfirstedge - ten)*1e9
-    let f_vctrl0_mhz = freq[34]
-    let f_mid_mhz = freq[32]
-    let vco_core_ua = icore*1e6
-    let out_buffer_ua = ibuf*1e6
-    let bias_ua = ibiasblock*1e6
-    let clk_out_rise_ps = (thigh - tlow)*1e12
-    let clk_out_fall_ps = (tfalllow - tfallhigh)*1e12
-    print coverage_low_mhz
-    print coverage_high_mhz
-    print overlap_min
-    print band_step_max_mhz
-    print step_room_mhz
-    print step_room_left_mhz
-    print kvco_mhz_per_v
-    print stage_cap_min_ff
-    print startup_ns
-    print ibias_standby_v
-    print f_vctrl0_mhz
-    print f_mid_mhz
-    print vco_core_ua
-    print out_buffer_ua
-    print bias_ua
-    print clk_out_rise_ps
-    print clk_out_fall_ps
-  else
-    echo "error: a band has no positive span"
-  end
-else
-  echo "error: $&failures failed checks, no figures printed"
-end
+setplot new
+let stage = vector(5)
+let capacitance = const.stagecap
+wrdata vco_bands_stages.txt capacitance
 .endc
 .end

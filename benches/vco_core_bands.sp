@@ -59,6 +59,8 @@ let vsup = op1.vsup
 * 0 at 0.85 V. A slot settles for 12 ns and then leaves room for one period
 * plus 1.2 more at an estimate below 1.1 times the slow corner's frequency.
 let nslots = 32
+let slotcode = vector(32)
+let slotvin = vector(32)
 let slotstart = vector(32)
 let slotend = vector(32)
 let tedge = 1n
@@ -78,6 +80,8 @@ while s lt nslots
     let vin = 0.85
     let festimate = 70 + 10.5*code
   end
+  let slotcode[s] = code
+  let slotvin[s] = vin
   let bit0 = vsup*(code - 2*floor(code/2))
   let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
   let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
@@ -113,72 +117,23 @@ alter @vctrl[pwl] = [ $pwlv ]
 tran 200p $&tstop
 rusage all
 
-* RISING CROSSINGS OF VCO_OUT
-let tall = time
-let npoints = length(tall)
-let vbefore = v(vco_out)[0,npoints-2]
-let vafter = v(vco_out)[1,npoints-1]
-let tbefore = tall[0,npoints-2]
-let tafter = tall[1,npoints-1]
-let rising = (vbefore lt vhalf)*(vafter ge vhalf)
-let tcross = tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30)
-let tnever = 1
+* RECORDS FOR THE POST SCRIPT
+* benches/vco_bands_post.py takes the crossings and the band figures from
+* these files.
+let out = v(vco_out)
+* Ten digits keep time to 0.1 fs over a few microseconds
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+wrdata vco_bands_trace.txt out
 
-* ONE PERIOD IN EVERY SLOT
-let freq = 0*vector(32)
-let failures = 0
-let s = 0
-while s lt nslots
-  let tfrom = slotstart[s]
-  let later = rising*(tcross gt tfrom)
-  let first = vecmin(tcross*later + tnever*(1 - later))
-  let later = later*(tcross gt first)
-  let edge = vecmin(tcross*later + tnever*(1 - later))
-  if first gt tfrom & edge gt first & edge lt slotend[s]
-    let freq[s] = 1/(edge - first)/1e6
-  else
-    let failures = failures + 1
-    echo "error: no whole vco_out period in slot $&s"
-  end
-  let s = s + 1
-end
-
-* FIGURES
-if failures eq 0
-  let flow = freq[0,15]
-  let fhigh = freq[16,31]
-  let k = 0
-  while k lt 16
-    let fhigh[k] = freq[31 - k]
-    let k = k + 1
-  end
-  let spans = fhigh - flow
-  let narrower = spans[0,14]
-  let k = 0
-  while k lt 15
-    if spans[k + 1] lt narrower[k]
-      let narrower[k] = spans[k + 1]
-    end
-    let bandlow = flow[k]
-    let bandhigh = fhigh[k]
-    echo "band $&k: $&bandlow to $&bandhigh MHz"
-    let k = k + 1
-  end
-  let bandlow = flow[15]
-  let bandhigh = fhigh[15]
-  echo "band 15: $&bandlow to $&bandhigh MHz"
-  if vecmin(narrower) gt 0
-    let coverage_low_mhz = flow[0]
-    let coverage_high_mhz = fhigh[15]
-    let overlap_min = vecmin((fhigh[0,14] - flow[1,15])/narrower)
-    print coverage_low_mhz
-    print coverage_high_mhz
-    print overlap_min
-  else
-    echo "error: a band has no positive span"
-  end
-else
-  echo "error: $&failures failed checks, no figures printed"
-end
+setplot new
+let slot = vector(32)
+let table_code = const.slotcode
+let table_vctrl = const.slotvin
+let table_start = const.slotstart
+let table_stop = const.slotend
+let table_periods = slot*0 + 1
+wrdata vco_bands_slots.txt table_code table_vctrl table_start table_stop table_periods
 .endc
 .end

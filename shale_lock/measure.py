@@ -12,11 +12,12 @@ class MeasureError(Exception):
 
 # FILE READING
 
-def read_columns(path, names):
+def read_columns(path, names, scale="time", least_rows=2):
     """Return {name: array} for the asked names of a wrdata file.
 
     The file must be written with wr_singlescale and wr_vecnames, so its first
-    line holds the vector names, starting with time.
+    line holds the vector names, starting with the scale, which must increase.
+    A table of slots may hold a single row, a trace needs at least two.
     """
     path = Path(path)
     if not path.is_file():
@@ -32,8 +33,8 @@ def read_columns(path, names):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0][1]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: header must start with time, found {header[0]!r}")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: header must start with {scale}, found {header[0]!r}")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated name in header {header}")
     missing = [name for name in names if name not in header]
@@ -51,17 +52,16 @@ def read_columns(path, names):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: non-finite value")
         rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    if len(rows) < max(least_rows, 1):
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {max(least_rows, 1)} needed")
 
     data = np.array(rows)
-    time = data[:, 0]
-    steps = np.diff(time)
+    steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0))
-        raise MeasureError(f"{path}: time does not increase after t = {time[bad]:.6g} s")
+        raise MeasureError(f"{path}: {scale} does not increase after {scale} = {data[bad, 0]:.6g}")
 
-    columns = {"time": time}
+    columns = {scale: data[:, 0]}
     for name in names:
         columns[name] = data[:, header.index(name)]
     return columns
@@ -247,3 +247,135 @@ def band_overlap(f_low, f_high, bands=16):
 
     overlap = (f_high[:-1] - f_low[1:]) / np.minimum(span[:-1], span[1:])
     return float(overlap.min())
+
+
+def whole_periods(rises, start, stop, periods=1):
+    """First rising edge after start and the edge the given number of periods later.
+
+    Returns None when the later edge does not come before stop, because the
+    slot held fewer whole periods.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if periods < 1:
+        raise MeasureError(f"{periods} periods asked, at least 1 needed")
+    if not stop > start:
+        raise MeasureError(f"empty slot {start:.6g} to {stop:.6g} s")
+    later = rises[rises > start]
+    if len(later) <= periods or not later[periods] < stop:
+        return None
+    return float(later[0]), float(later[periods])
+
+
+def slot_frequency(rises, start, stop, periods=1):
+    """Frequency over whole periods from the first rising edge in a slot."""
+    edges = whole_periods(rises, start, stop, periods)
+    if edges is None:
+        raise MeasureError(f"no {periods} whole periods between {start:.6g} and {stop:.6g} s")
+    first, last = edges
+    return periods / (last - first)
+
+
+def first_period(rises, falls, start, stop):
+    """The first whole period after start, rise to rise or fall to fall, whichever ends first.
+
+    A slot then needs 1.5 periods at most. Returns None when neither ends before stop.
+    """
+    found = [edges for edges in (whole_periods(rises, start, stop), whole_periods(falls, start, stop))
+             if edges is not None]
+    if not found:
+        return None
+    first, last = min(found, key=lambda edges: edges[1])
+    return last - first
+
+
+def band_ends(codes, levels, frequencies, low, high, bands=16):
+    """Every band's frequency at the low and the high end of the control range.
+
+    The slots hold each code exactly once at each end. Slots at other levels
+    are left out.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not codes.shape == levels.shape == frequencies.shape:
+        raise MeasureError(f"slot tables differ in length ({codes.shape}, {levels.shape}, {frequencies.shape})")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("a band frequency is not a positive number")
+    ends = []
+    for level in (low, high):
+        column = np.zeros(bands)
+        for code in range(bands):
+            slots = np.nonzero((np.abs(codes - code) < 1e-6) & (np.abs(levels - level) < 1e-6))[0]
+            if len(slots) != 1:
+                raise MeasureError(f"code {code} at {level:.3f} V is held by {len(slots)} slots, expected 1")
+            column[code] = frequencies[slots[0]]
+        ends.append(column)
+    return ends[0], ends[1]
+
+
+def band_step_max(f_low, f_high):
+    """Largest step between adjacent bands, at either end of the control range."""
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.shape != f_high.shape or f_low.ndim != 1 or len(f_low) < 2:
+        raise MeasureError(f"band ends of shapes {f_low.shape} and {f_high.shape}")
+    return float(max(np.abs(np.diff(f_low)).max(), np.abs(np.diff(f_high)).max()))
+
+
+def control_gain(f_below, v_below, f_above, v_above):
+    """Frequency change over control voltage change between two points of one band."""
+    if not v_above > v_below:
+        raise MeasureError(f"gain points at {v_below:.6g} and {v_above:.6g} V are not in order")
+    return (f_above - f_below) / (v_above - v_below)
+
+
+def step_room(gain, step_max, room_v):
+    """The band step that room_v either side of mid-rail covers, and what the largest step leaves of it."""
+    room = 2 * room_v * gain
+    return room, room - step_max
+
+
+def least_capacitance(capacitances, count):
+    """Smallest of count node capacitances, each of which must be positive."""
+    capacitances = np.asarray(capacitances, dtype=float)
+    if capacitances.shape != (count,):
+        raise MeasureError(f"{capacitances.size} node capacitances, expected {count}")
+    if not np.all(np.isfinite(capacitances)) or np.any(capacitances <= 0):
+        raise MeasureError(f"node capacitances {capacitances} are not all positive")
+    return float(capacitances.min())
+
+
+def startup_time(t, en, out, level, before):
+    """Time from the first rise of en to the first edge of out, which must come before before."""
+    t, en = _check_trace(t, en)
+    t, out = _check_trace(t, out)
+    start = first_crossing(t, en, level, "rise")
+    edges = np.concatenate((crossings(t, out, level, "rise"), crossings(t, out, level, "fall")))
+    edges = edges[edges >= start]
+    if len(edges) == 0 or not edges.min() < before:
+        raise MeasureError(f"no edge of the output between en rising and {before:.6g} s")
+    return float(edges.min() - start)
+
+
+def transition_times(t, v, vdd, start, stop, low=0.1, high=0.9):
+    """Rise and fall times between low and high fractions of vdd.
+
+    The rise is the first whole one after start and the fall the first after
+    it, and both must end by stop.
+    """
+    t, v = _check_trace(t, v)
+
+    def first_after(level, edge, after):
+        times = crossings(t, v, level * vdd, edge)
+        times = times[times >= after]
+        if len(times) == 0:
+            raise MeasureError(f"no {edge} crossing of {level:.0%} of vdd after {after:.6g} s")
+        return float(times[0])
+
+    rise_low = first_after(low, "rise", start)
+    rise_high = first_after(high, "rise", rise_low)
+    fall_high = first_after(high, "fall", rise_high)
+    fall_low = first_after(low, "fall", fall_high)
+    if fall_low > stop:
+        raise MeasureError(f"no whole rise and fall between {start:.6g} and {stop:.6g} s")
+    return rise_high - rise_low, fall_low - fall_high

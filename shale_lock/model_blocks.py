@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from shale_lock import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -36,7 +38,6 @@ ESTIMATE_MARGIN = 0.9
 # may sit 15% low (five sigma_ring at slow) before its slot is too short.
 MISMATCH_MARGIN = 0.9
 RETRY_MARGIN = 0.5  # a slot run again has room for half the slowest band found
-SHORT_SLOT = "no whole vco_out period"
 SETTLE = (12e-9, 12e-9)  # after a code change and after a vctrl change, as in vco_core_bands.sp
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -422,20 +423,42 @@ def nominal_estimate(code, vctrl):
     return ESTIMATE_MARGIN * (FLOOR_HZ + STEP_HZ * code + GAIN_HZ_PER_V * max(vctrl - 0.35, 0.0))
 
 
+def slot_frequencies(folder, slots, vdd):
+    """Frequencies of the scheduled slots from a band run's records, 0 where a slot held no whole period."""
+    try:
+        table = measure.read_columns(folder / "vco_bands_slots.dat",
+                                     ["table_code", "table_vctrl", "table_start", "table_stop"],
+                                     scale="slot", least_rows=1)
+        trace = measure.read_columns(folder / "vco_bands_trace.dat", ["out"])
+        rises = measure.crossings(trace["time"], trace["out"], vdd / 2, "rise")
+        falls = measure.crossings(trace["time"], trace["out"], vdd / 2, "fall")
+        if len(table["slot"]) != len(slots):
+            raise ModelBlocksError(f"{len(table['slot'])} slots written, expected {len(slots)}")
+        frequencies = []
+        for index, (code, level) in enumerate(slots):
+            if round(table["table_code"][index]) != code or abs(table["table_vctrl"][index] - level) > 1e-6:
+                raise ModelBlocksError(f"slot {index} holds the wrong code or vctrl")
+            period = measure.first_period(rises, falls, table["table_start"][index], table["table_stop"][index])
+            frequencies.append(0.0 if period is None else 1 / period)
+    except measure.MeasureError as error:
+        raise ModelBlocksError(str(error)) from None
+    return frequencies
+
+
 def scheduled_frequencies(runner, name, slots, fmin, waits, seed, tolerate_short):
     """Frequencies of (code, vctrl) slots from one scheduled transient, 0 where a slot held no period."""
     codes = [code for code, _ in slots]
     levels = [level for _, level in slots]
-    tolerate = (SHORT_SLOT,) if tolerate_short else ()
     runner.run(name, "vco_bands.sp", {"slot_code": codes, "slot_vctrl": levels, "slot_settle": waits,
-                                      "slot_fmin": fmin}, seed, tolerate)
-    table = runner.table(name, "vco_bands.dat", ["table_code", "table_vctrl", "table_freq"])
-    if len(table["table_freq"]) != len(slots):
-        raise ModelBlocksError(f"{name}: {len(table['table_freq'])} slots written, expected {len(slots)}")
-    for slot, (code, level) in enumerate(slots):
-        if round(table["table_code"][slot]) != code or abs(table["table_vctrl"][slot] - level) > 1e-6:
-            raise ModelBlocksError(f"{name}: slot {slot} holds the wrong code or vctrl")
-    return list(table["table_freq"])
+                                      "slot_fmin": fmin}, seed)
+    try:
+        frequencies = slot_frequencies(runner.folder / name, slots, runner.setting.vdd)
+    except ModelBlocksError as error:
+        raise ModelBlocksError(f"{name}: {error}") from None
+    short = [index for index, frequency in enumerate(frequencies) if not frequency > 0]
+    if short and not tolerate_short:
+        raise ModelBlocksError(f"{name}: no whole vco_out period in slots {short}")
+    return frequencies
 
 
 def vco_table(runner, name, points, estimates, settle, seed=None):

@@ -51,3 +51,33 @@ def test_noise_bench_stage_is_ring_stage_one():
     bench = devices("benches/vco_noise.sp")
     for copy, original in STAGE_COPY.items():
         assert bench[copy] == core[original], f"{copy} differs from {original}"
+
+
+def instance_ports(path):
+    """Instance name to its nets and its cell, for subcircuit instances and capacitors."""
+    table = {}
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0][0].lower() in "xc" and not words[0].startswith("*"):
+            table[words[0]] = words[1:]
+    return table
+
+
+def test_band_bench_loads_div_clk_with_the_divider_clock_pins():
+    divider = instance_ports("spice/divider.spice")
+    bench = instance_ports("benches/vco_bands.sp")
+
+    # Every divider instance on its clock net is a flop clock pin or the clock wire
+    on_clock = {name: nets for name, nets in divider.items() if "clk" in nets}
+    flops = {name: nets for name, nets in on_clock.items() if nets[-1] == "sg13g2_dfrbpq_1"}
+    assert set(on_clock) == set(flops) | {"cwire_clk"}
+    assert all(nets.index("clk") == 1 for nets in flops.values())
+    assert len(flops) == 6
+
+    loads = {name: nets for name, nets in bench.items() if "div_clk" in nets and name != "xout"}
+    assert set(loads) == set(on_clock)
+    for name, nets in flops.items():
+        assert loads[name][-1] == nets[-1], f"{name} is not the divider's cell"
+        assert loads[name][1] == "div_clk"
+        assert loads[name][3:] == ["vss", "vdd", "vss", nets[-1]], f"{name} is not held in reset"
+    assert loads["cwire_clk"][1:] == divider["cwire_clk"][1:]

@@ -8,9 +8,11 @@ import numpy as np
 import pytest
 
 from bad_files import spoil
-from shale_lock.measure import (MeasureError, band_overlap, crossings, figure_window_end,
-                                first_crossing, lock_time, mean_period, peak_to_peak, phase_offset,
-                                read_columns, window_mean)
+from shale_lock.measure import (MeasureError, band_ends, band_overlap, band_step_max, control_gain,
+                                crossings, figure_window_end, first_crossing, first_period,
+                                least_capacitance, lock_time, mean_period, peak_to_peak, phase_offset,
+                                read_columns, slot_frequency, startup_time, step_room, transition_times,
+                                whole_periods, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -112,6 +114,16 @@ def test_read_columns_rejects_binary(tmp_path):
     path.write_bytes(b"time ref\n\x00\xff\xfe\x80\n")
     with pytest.raises(MeasureError):
         read_columns(path, ["ref"])
+
+
+def test_read_columns_takes_another_scale(tmp_path):
+    path = tmp_path / "slots.txt"
+    path.write_text("slot code\n0 3\n1 4\n")
+    columns = read_columns(path, ["code"], scale="slot")
+    np.testing.assert_allclose(columns["slot"], [0, 1])
+    np.testing.assert_allclose(columns["code"], [3, 4])
+    with pytest.raises(MeasureError, match="start with time"):
+        read_columns(path, ["code"])
 
 
 # CROSSINGS
@@ -581,3 +593,198 @@ def test_lock_post_fails_without_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# VCO BAND SLOTS
+
+def test_whole_periods_from_first_edge_after_start():
+    rises = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert whole_periods(rises, 1.0, 10.0) == (2.0, 3.0)
+    assert whole_periods(rises, 1.5, 10.0, periods=3) == (2.0, 5.0)
+    assert whole_periods(rises[::-1], 1.5, 10.0) == (2.0, 3.0)
+
+
+def test_whole_periods_must_end_before_stop():
+    rises = [1.0, 2.0, 3.0]
+    assert whole_periods(rises, 0.5, 2.0) is None
+    assert whole_periods(rises, 0.5, 2.01) == (1.0, 2.0)
+    assert whole_periods(rises, 0.5, 10.0, periods=3) is None
+
+
+def test_whole_periods_rejects_bad_slot():
+    with pytest.raises(MeasureError, match="empty slot"):
+        whole_periods([1.0, 2.0], 3.0, 3.0)
+    with pytest.raises(MeasureError, match="periods"):
+        whole_periods([1.0, 2.0], 0.0, 3.0, periods=0)
+
+
+def test_slot_frequency_counts_periods():
+    rises = 10e-9 + 5e-9 * np.arange(10)
+    assert slot_frequency(rises, 12e-9, 40e-9) == pytest.approx(200e6)
+    assert slot_frequency(rises, 12e-9, 40e-9, periods=3) == pytest.approx(200e6)
+    with pytest.raises(MeasureError, match="no 3 whole periods"):
+        slot_frequency(rises, 12e-9, 29e-9, periods=3)
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_first_period_takes_the_pair_that_ends_first(rise_first):
+    early = 1.0 + 4.0 * np.arange(4)
+    late = early + 2.0
+    rises, falls = (early, late) if rise_first else (late, early)
+    short = 3.0 * np.arange(6) + 0.5  # a period of 3 on the edge that comes second
+    if rise_first:
+        assert first_period(rises, falls, 0.5, 20.0) == pytest.approx(4.0)
+        assert first_period(rises, short, 0.0, 20.0) == pytest.approx(3.0)
+    else:
+        assert first_period(rises, falls, 0.5, 20.0) == pytest.approx(4.0)
+        assert first_period(short, falls, 0.0, 20.0) == pytest.approx(3.0)
+
+
+def test_first_period_none_when_slot_is_short():
+    assert first_period([1.0, 5.0], [3.0, 7.0], 0.5, 4.0) is None
+    assert first_period([1.0, 5.0], [3.0, 7.0], 0.5, 5.5) == pytest.approx(4.0)
+
+
+# VCO BAND FIGURES
+
+def band_slots(f_low, f_high):
+    """Slots as the band decks schedule them: codes up at 0.35 V, then down at 0.85 V."""
+    codes = list(range(16)) + list(range(15, -1, -1)) + [8]
+    levels = [0.35] * 16 + [0.85] * 16 + [0.55]
+    frequencies = list(f_low) + list(f_high)[::-1] + [1.0]
+    return codes, levels, frequencies
+
+
+def test_band_ends_sorts_slots_by_code_and_level():
+    f_low = 60.0 + 12.0 * np.arange(16)
+    f_high = 110.0 + 13.0 * np.arange(16)
+    low, high = band_ends(*band_slots(f_low, f_high), 0.35, 0.85)
+    np.testing.assert_allclose(low, f_low)
+    np.testing.assert_allclose(high, f_high)
+    high, low = band_ends(*band_slots(f_low, f_high), 0.85, 0.35)
+    np.testing.assert_allclose(low, f_low)
+
+
+def test_band_ends_needs_each_code_once():
+    codes, levels, frequencies = band_slots(60.0 + np.arange(16), 90.0 + np.arange(16))
+    codes[3] = 4
+    with pytest.raises(MeasureError, match="code 3 at 0.350 V is held by 0 slots"):
+        band_ends(codes, levels, frequencies, 0.35, 0.85)
+
+    codes, levels, frequencies = band_slots(60.0 + np.arange(16), 90.0 + np.arange(16))
+    with pytest.raises(MeasureError, match="code 12 at 0.850 V is held by 2 slots"):
+        band_ends(codes + [12], levels + [0.85], frequencies + [100.0], 0.35, 0.85)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, np.nan])
+def test_band_ends_rejects_a_missing_frequency(value):
+    codes, levels, frequencies = band_slots(60.0 + np.arange(16), 90.0 + np.arange(16))
+    frequencies[5] = value
+    with pytest.raises(MeasureError, match="not a positive"):
+        band_ends(codes, levels, frequencies, 0.35, 0.85)
+
+
+@pytest.mark.parametrize("at_low", [True, False])
+def test_band_step_max_takes_the_larger_end(at_low):
+    small = 60.0 + 10.0 * np.arange(16)
+    large = 110.0 + 10.0 * np.arange(16)
+    large[9:] += 4.0  # one step of 14 between codes 8 and 9
+    f_low, f_high = (large, small) if at_low else (small, large)
+    assert band_step_max(f_low, f_high) == pytest.approx(14.0)
+
+
+def test_band_step_max_counts_a_falling_step():
+    f_low = 60.0 + 10.0 * np.arange(16)
+    f_low[5] -= 25.0  # 15 down from code 4, 35 up to code 6
+    assert band_step_max(f_low, f_low + 50.0) == pytest.approx(35.0)
+    f_low = 60.0 + 10.0 * np.arange(16)
+    f_low[15] = f_low[14] - 30.0
+    assert band_step_max(f_low, f_low + 50.0) == pytest.approx(30.0)
+
+
+def test_control_gain_sign_and_order():
+    assert control_gain(150e6, 0.55, 158e6, 0.65) == pytest.approx(80e6)
+    assert control_gain(158e6, 0.55, 150e6, 0.65) == pytest.approx(-80e6)
+    with pytest.raises(MeasureError, match="not in order"):
+        control_gain(158e6, 0.65, 150e6, 0.55)
+
+
+def test_step_room_and_what_is_left():
+    room, left = step_room(80e6, 13e6, 0.14)
+    assert room == pytest.approx(22.4e6)
+    assert left == pytest.approx(9.4e6)
+    assert step_room(80e6, 25e6, 0.14)[1] == pytest.approx(-2.6e6)
+
+
+@pytest.mark.parametrize("smallest", [0, 2, 4])
+def test_least_capacitance_finds_smallest(smallest):
+    capacitances = np.array([31.0, 32.0, 33.0, 34.0, 35.0]) * 1e-15
+    capacitances[smallest] = 30.3e-15
+    assert least_capacitance(capacitances, 5) == pytest.approx(30.3e-15)
+
+
+@pytest.mark.parametrize("capacitances, message", [
+    ([30e-15] * 4, "4 node capacitances"),
+    ([30e-15] * 4 + [-1e-15], "not all positive"),
+    ([30e-15] * 4 + [np.nan], "not all positive"),
+])
+def test_least_capacitance_rejects_bad_values(capacitances, message):
+    with pytest.raises(MeasureError, match=message):
+        least_capacitance(capacitances, 5)
+
+
+# VCO START-UP AND EDGES
+
+def enable_and_output(first_edge, falling_first):
+    """en rising at 2.5 ns and an output that starts at first_edge, high or low before it."""
+    t = np.linspace(0, 100e-9, 10001)
+    en = np.interp(t, [0, 2e-9, 3e-9], [0, 0, VDD])
+    idle, moved = (VDD, 0.0) if falling_first else (0.0, VDD)
+    out = np.interp(t, [0, first_edge - 0.1e-9, first_edge + 0.1e-9, first_edge + 3e-9, first_edge + 3.2e-9],
+                    [idle, idle, moved, moved, idle])
+    return t, en, out
+
+
+@pytest.mark.parametrize("falling_first", [False, True])
+def test_startup_time_from_en_to_first_edge(falling_first):
+    t, en, out = enable_and_output(30e-9, falling_first)
+    assert startup_time(t, en, out, VDD / 2, 90e-9) == pytest.approx(27.5e-9, abs=1e-12)
+
+
+def test_startup_time_needs_an_edge_before_the_slots():
+    t, en, out = enable_and_output(30e-9, False)
+    with pytest.raises(MeasureError, match="no edge"):
+        startup_time(t, en, out, VDD / 2, 29e-9)
+    with pytest.raises(MeasureError, match="never crosses"):
+        startup_time(t, np.zeros_like(t), out, VDD / 2, 90e-9)
+
+
+def trapezoid_clock(rise, fall, period=5e-9, count=6, first=10e-9):
+    points = [(0.0, 0.0)]
+    for index in range(count):
+        start = first + index * period
+        points += [(start, 0.0), (start + rise, VDD), (start + period / 2, VDD),
+                   (start + period / 2 + fall, 0.0)]
+    grid = np.unique(np.concatenate([np.array([time for time, _ in points]), np.linspace(0, 50e-9, 501)]))
+    return grid, sample(points, grid)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 60e-12), (60e-12, 100e-12)])
+def test_transition_times_keep_rise_and_fall_apart(rise, fall):
+    t, v = trapezoid_clock(rise, fall)
+    measured = transition_times(t, v, VDD, 12e-9, 30e-9)
+    assert measured == pytest.approx((0.8 * rise, 0.8 * fall), abs=1e-15)
+
+
+def test_transition_times_start_after_start():
+    t, v = trapezoid_clock(100e-12, 60e-12)
+    v = np.where((t > 14e-9) & (t < 16e-9), v * 0.5 + 0.3, v)  # a slow edge before the window
+    assert transition_times(t, v, VDD, 15.5e-9, 30e-9) == pytest.approx((80e-12, 48e-12), abs=1e-15)
+
+
+def test_transition_times_need_a_whole_pair_in_the_window():
+    t, v = trapezoid_clock(100e-12, 60e-12)
+    with pytest.raises(MeasureError, match="no whole rise and fall"):
+        transition_times(t, v, VDD, 12e-9, 17.54e-9)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        transition_times(t, v, VDD, 45e-9, 49e-9)

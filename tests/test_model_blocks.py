@@ -3,9 +3,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import spoil
 from shale_lock.model_blocks import (BITS, CODES, SCALARS, ModelBlocksError, band_spread, format_parameters,
-                                     main, mismatch_header, read_parameters, relative_spread,
-                                     setting_from_environment, solve_filter, write_parameters)
+                                     main, mismatch_header, nominal_estimate, read_parameters,
+                                     relative_spread, setting_from_environment, slot_frequencies,
+                                     solve_filter, vco_table, write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -191,3 +193,144 @@ def test_missing_environment_fails(tmp_path, monkeypatch, capsys):
     assert main([str(tmp_path / "params.txt")]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
     assert not (tmp_path / "params.txt").exists()
+
+
+# VCO BAND TABLE
+
+class BandRunner:
+    """Writes the band deck's records for a ring whose frequency is true(code, vctrl)."""
+
+    def __init__(self, folder, true, vdd=1.2, spoil=None):
+        self.folder = folder
+        self.setting = type("Setting", (), {"vdd": vdd})()
+        self.true = true
+        self.spoil = spoil
+        self.runs = []
+
+    def run(self, name, deck, vectors=(), seed=None, tolerate=()):
+        assert deck == "vco_bands.sp"
+        self.runs.append((name, vectors))
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        now, starts, stops, points = 60e-9, [], [], [(0.0, 0.0)]
+        for code, level, settle, fmin in zip(vectors["slot_code"], vectors["slot_vctrl"],
+                                             vectors["slot_settle"], vectors["slot_fmin"]):
+            start = now + (1e-9 + settle if starts else 0.0)
+            stop = start + 1.6 / fmin
+            period = 1 / self.true(code, level)
+            rise = start + 0.3 * period
+            while rise + period / 2 + 20e-12 < stop:
+                points += [(rise - 10e-12, 0.0), (rise + 10e-12, 1.2), (rise + period / 2 - 10e-12, 1.2),
+                           (rise + period / 2 + 10e-12, 0.0)]
+                rise += period
+            starts.append(start)
+            stops.append(stop)
+            now = stop
+        times, values = zip(*points)
+        grid = np.unique(np.round(np.concatenate([times, [now]]), 15))
+        write_records(folder / "vco_bands_trace.dat", {"time": grid, "out": np.interp(grid, times, values)})
+        table = {"slot": np.arange(len(starts)), "table_code": vectors["slot_code"],
+                 "table_vctrl": vectors["slot_vctrl"], "table_start": starts, "table_stop": stops}
+        if self.spoil:
+            self.spoil(table)
+        write_records(folder / "vco_bands_slots.dat", table)
+        return ""
+
+
+def write_records(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<18}" for name in names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def ring(code, level):
+    return 50e6 + 11e6 * code + 40e6 * level
+
+
+POINTS = (0.0, 0.35, 0.85)
+
+
+def estimates():
+    return [[nominal_estimate(code, level) for level in POINTS] for code in range(CODES)]
+
+
+def test_vco_table_puts_every_frequency_in_its_place(tmp_path):
+    runner = BandRunner(tmp_path, ring)
+    bands = vco_table(runner, "bands", POINTS, estimates(), (12e-9, 12e-9))
+    expected = [[ring(code, level) for level in POINTS] for code in range(CODES)]
+    np.testing.assert_allclose(bands, expected, rtol=1e-6)
+    assert [name for name, _ in runner.runs] == ["bands"]
+
+
+def test_vco_table_runs_a_short_slot_again(tmp_path):
+    def slow_slot(code, level):
+        return 0.6 * nominal_estimate(code, level) if (code, level) == (5, 0.35) else ring(code, level)
+
+    runner = BandRunner(tmp_path, slow_slot)
+    bands = vco_table(runner, "bands", POINTS, estimates(), (12e-9, 12e-9))
+    assert bands[5][1] == pytest.approx(slow_slot(5, 0.35), rel=1e-6)
+    assert bands[4][1] == pytest.approx(ring(4, 0.35), rel=1e-6)
+    assert [name for name, _ in runner.runs] == ["bands", "bands_again"]
+    assert runner.runs[1][1]["slot_code"] == [5]
+
+
+def test_vco_table_fails_when_a_slot_is_short_twice(tmp_path):
+    def stuck(code, level):
+        return 1e6 if (code, level) == (7, 0.85) else ring(code, level)
+
+    with pytest.raises(ModelBlocksError, match=r"bands_again: no whole vco_out period in slots \[0\]"):
+        vco_table(BandRunner(tmp_path, stuck), "bands", POINTS, estimates(), (12e-9, 12e-9))
+
+
+def test_slot_frequencies_take_rise_or_fall_pair(tmp_path):
+    slots = [(0, 0.35)]
+    write_records(tmp_path / "vco_bands_slots.dat", {"slot": [0, 1], "table_code": [0, 0], "table_vctrl": [0.35, 0.35],
+                                                    "table_start": [10e-9, 40e-9], "table_stop": [30e-9, 50e-9]})
+    # Falls at 12 and 20 ns end a period before the rises at 16 and 26 ns do
+    times = [0, 11.9e-9, 12.1e-9, 15.9e-9, 16.1e-9, 19.9e-9, 20.1e-9, 25.9e-9, 26.1e-9, 60e-9]
+    values = [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2]
+    write_records(tmp_path / "vco_bands_trace.dat", {"time": times, "out": values})
+    with pytest.raises(ModelBlocksError, match="2 slots written, expected 1"):
+        slot_frequencies(tmp_path, slots, 1.2)
+    frequencies = slot_frequencies(tmp_path, slots + [(0, 0.35)], 1.2)
+    assert frequencies == pytest.approx([1 / 8e-9, 0.0])
+
+
+def wrong_code(table):
+    table["table_code"] = list(table["table_code"])
+    table["table_code"][3] += 1
+
+
+def wrong_level(table):
+    table["table_vctrl"] = list(table["table_vctrl"])
+    table["table_vctrl"][1] = 0.5
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (wrong_code, "slot 3 holds the wrong code"),
+    (wrong_level, "slot 1 holds the wrong code or vctrl"),
+])
+def test_vco_table_rejects_bad_records(tmp_path, spoil, message):
+    with pytest.raises(ModelBlocksError, match=message):
+        vco_table(BandRunner(tmp_path, ring, spoil=spoil), "bands", POINTS, estimates(), (12e-9, 12e-9))
+
+
+@pytest.mark.parametrize("name", ["vco_bands_trace.dat", "vco_bands_slots.dat"])
+@pytest.mark.parametrize("how", ["missing", "empty", "truncated", "garbled"])
+def test_slot_frequencies_reject_bad_files(tmp_path, name, how):
+    runner = BandRunner(tmp_path, ring)
+    slots = [(code, 0.35) for code in range(CODES)]
+    runner.run("bands", "vco_bands.sp", {"slot_code": [code for code, _ in slots], "slot_vctrl": [0.35] * CODES,
+                                         "slot_settle": [12e-9] * CODES, "slot_fmin": [40e6] * CODES})
+    path = tmp_path / "bands" / name
+    if how == "garbled":
+        lines = path.read_text().splitlines(keepends=True)
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "eO", 1)
+        path.write_text("".join(lines))
+    else:
+        spoil(path, how)
+    with pytest.raises(ModelBlocksError):
+        slot_frequencies(tmp_path / "bands", slots, 1.2)

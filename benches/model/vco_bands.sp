@@ -102,57 +102,22 @@ alter @vctrl[pwl] = [ $pwlv ]
 tran 200p $&tstop
 rusage all
 
-* CROSSINGS OF VCO_OUT
-let tall = time
-let npoints = length(tall)
-let vbefore = v(vco_out)[0,npoints-2]
-let vafter = v(vco_out)[1,npoints-1]
-let tbefore = tall[0,npoints-2]
-let tafter = tall[1,npoints-1]
-let rising = (vbefore lt vhalf)*(vafter ge vhalf)
-let falling = (vbefore ge vhalf)*(vafter lt vhalf)
-let tcross = tbefore + (vhalf - vbefore)*(tafter - tbefore)/(vafter - vbefore + 1e-30)
-let tnever = 1
+* RECORDS FOR THE BLOCK RUNS
+* shale_lock/model_blocks.py takes every slot's first whole period from
+* these files.
+let out = v(vco_out)
+* Ten digits keep time to 0.1 fs over a few microseconds
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+wrdata vco_bands_trace.dat out
 
-* ONE PERIOD IN EVERY SLOT
-* The first whole period after the slot starts, rising edge to rising edge
-* or falling to falling, whichever ends first, so a slot needs 1.5 periods
-* at most. A slot without one keeps a frequency of 0, which the caller
-* rejects.
-let freq = 0*vector(nslots)
-let s = 0
-while s lt nslots
-  let tfrom = slotstart[s]
-  let later = rising*(tcross gt tfrom)
-  let rise1 = vecmin(tcross*later + tnever*(1 - later))
-  let later = later*(tcross gt rise1)
-  let rise2 = vecmin(tcross*later + tnever*(1 - later))
-  let later = falling*(tcross gt tfrom)
-  let fall1 = vecmin(tcross*later + tnever*(1 - later))
-  let later = later*(tcross gt fall1)
-  let fall2 = vecmin(tcross*later + tnever*(1 - later))
-  let first = rise1
-  let edge = rise2
-  if fall2 lt rise2
-    let first = fall1
-    let edge = fall2
-  end
-  if first gt tfrom & edge gt first & edge lt slotend[s]
-    let freq[s] = 1/(edge - first)
-  else
-    echo "no whole vco_out period in slot $&s"
-  end
-  let s = s + 1
-end
-
-* TABLE
 setplot new
 let slot = vector(nslots)
 let table_code = const.slot_code
 let table_vctrl = const.slot_vctrl
-let table_freq = tran1.freq
-set wr_vecnames
-set wr_singlescale
-wrdata vco_bands.dat slot table_code table_vctrl table_freq
+let table_start = const.slotstart
+let table_stop = const.slotend
+wrdata vco_bands_slots.dat table_code table_vctrl table_start table_stop
 .endc
 .end
