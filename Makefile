@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 GDS := build/gds/vco_core.gds
 
-.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings
+.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings precharge
 
 all: $(COSIM_LIB) $(GDS) model flow
 
@@ -79,17 +79,29 @@ pll_lock_corners: $(COSIM_LIB) $(GDS)
 pll_locked_samples: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_locked)
 
-# The model against pll_lock's deck at N = 16, typical, about an hour of one core
+# The model against pll_lock's deck at N = 16, typical, as signoff runs it
 model_agreement: $(COSIM_LIB) $(GDS) $(MODEL_DIR)/model_sweep.vvp
-	$(call SIM,sweeps/model_agreement.toml model_agreement --corner tt)
+	$(call SIM,signoff/shale_lock.toml model_agreement --corner tt)
 
 # DATASHEET
 # From the sign-off run in build/signoff; RUN names it, for example
-# make datasheet RUN=".ci/run of 1234abc, 14:00 UTC on 2026-12-25"
-datasheet:
+# make datasheet RUN=".ci/run of 1234abc, started 14:00 UTC on 2026-12-25".
+# signoff run leaves out vco_noise, which no row uses, so the target runs it
+# into build/vco_noise (about 75 s a corner) and the datasheet names that run.
+datasheet: $(GDS)
 	@test -n "$(RUN)" || { echo "error: RUN must name the sign-off run" >&2; exit 1; }
-	python3 -m shale_lock.datasheet --run "$(RUN)" --signoff build/signoff --out doc/datasheet.md
+	rm -rf build/vco_noise
+	started="$$(date -u '+%H:%M UTC on %Y-%m-%d')"; \
+	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"; \
+	signoff sim signoff/shale_lock.toml vco_noise --out build/vco_noise > build/vco_noise.log 2>&1 \
+	    || { cat build/vco_noise.log; exit 1; }; \
+	python3 -m shale_lock.datasheet --run "$(RUN)" --signoff build/signoff --out doc/datasheet.md \
+	    --noise build/vco_noise --noise-run "signoff sim of vco_noise on $$commit, started $$started"
 	python3 -m shale_lock.plots --signoff build/signoff --out doc/
+
+# Filter settling from power-down, at every corner
+precharge: $(GDS)
+	$(call SIM,sweeps/precharge.toml precharge -j 1)
 
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out; `make -j5 crossings` runs the five at once

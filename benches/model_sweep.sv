@@ -39,8 +39,8 @@ module model_sweep;
   end
 
   // ONE CALIBRATION
-  // Lock time runs from en to the first rise of lock.
-  real limit_ns = 16000.0;
+  // Lock time runs from en to the first rise of lock, or to limit_us without one.
+  real limit_us;
 
   task automatic run_once(input int n_value, output bit locked, output real lock_us,
                           output real vctrl_v, output int band_code, output real closing_pct);
@@ -53,7 +53,7 @@ module model_sweep;
     en = 1'b1;
     fork
       @(posedge lock);
-      #(limit_ns);
+      #(1000.0 * limit_us);
     join_any
     disable fork;
     locked = lock;
@@ -87,10 +87,15 @@ module model_sweep;
   endtask
 
   // SWEEP
-  string params;
+  // Draw 0 runs every N. A process draw stops at its first failing N, where a run fails when it
+  // has not locked, locked later than lock_limit_us, or locked with vctrl outside vctrl_low to
+  // vctrl_high. The printed values are read back and judged, so that the stop agrees with the
+  // bench's own reading of the records.
+  string params, record;
   int draws, n_first, n_last, band_code;
-  bit locked;
-  real lock_us, vctrl_v, closing_pct;
+  bit locked, fails;
+  real lock_us, vctrl_v, closing_pct, lock_limit_us, vctrl_low, vctrl_high;
+  real printed_lock_us, printed_vctrl_v;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model_sweep: +params=FILE missing");
@@ -98,14 +103,25 @@ module model_sweep;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("n_first=%d", n_first)) n_first = 8;
     if (!$value$plusargs("n_last=%d", n_last)) n_last = 20;
+    if (!$value$plusargs("lock_limit_us=%f", lock_limit_us)) lock_limit_us = 15.0;
+    if (!$value$plusargs("vctrl_low=%f", vctrl_low)) vctrl_low = 0.35;
+    if (!$value$plusargs("vctrl_high=%f", vctrl_high)) vctrl_high = 0.85;
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 16.0;
     dut.loop.load(params);
 
     for (int draw = 0; draw <= draws; draw++) begin
       set_draw(draw);
       for (int n_value = n_first; n_value <= n_last; n_value++) begin
         run_once(n_value, locked, lock_us, vctrl_v, band_code, closing_pct);
-        $display("run draw=%0d n=%0d locked=%0d lock_us=%.4f vctrl_v=%.5f band=%0d closing_pct=%.3f",
-                 draw, n_value, locked, lock_us, vctrl_v, band_code, closing_pct);
+        record = $sformatf("run draw=%0d n=%0d locked=%0d lock_us=%.4f vctrl_v=%.5f band=%0d closing_pct=%.3f",
+                           draw, n_value, locked, lock_us, vctrl_v, band_code, closing_pct);
+        $display("%s", record);
+        if ($sscanf(record, "run draw=%*d n=%*d locked=%*d lock_us=%f vctrl_v=%f",
+                    printed_lock_us, printed_vctrl_v) != 2)
+          $fatal(1, "model_sweep: cannot read back %s", record);
+        fails = !locked || printed_lock_us > lock_limit_us ||
+                printed_vctrl_v < vctrl_low || printed_vctrl_v > vctrl_high;
+        if (draw > 0 && fails) break;
       end
     end
     $display("done");

@@ -1,6 +1,5 @@
 import argparse
-import csv
-import fnmatch
+import json
 import math
 import re
 import sys
@@ -11,20 +10,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("shale_lock", "vco_core")
 
-# Where a bench's figures come from, for the configuration of the whole macro
+# Where each bench's figures come from. The drawn VCO core is extracted, every
+# other block is simulated from its schematic.
 SOURCES = {
-    "model": "model",
-    "model_agreement": "model against schematic, core extracted",
-    "pll_lock": "schematic, core extracted",
-    "pll_locked": "schematic, core extracted",
-    "vco_bands": "schematic, core extracted",
-    "vco_noise": "schematic, core extracted",
-    "cp_amp_loop": "schematic",
-    "logic_bench": "RTL",
-    "logic_reset": "RTL",
-    "logic_flow": "routed logic",
+    "shale_lock": {
+        "model": "model",
+        "model_agreement": "model and schematic with the core extracted",
+        "pll_lock": "schematic with the core extracted",
+        "pll_locked": "schematic with the core extracted",
+        "vco_bands": "schematic with the core extracted",
+        "vco_noise": "schematic with the core extracted",
+        "cp_amp_loop": "schematic",
+        "logic_bench": "model (the RTL around the real-number model)",
+        "logic_reset": "model (the RTL alone)",
+        "logic_flow": "extracted (the routed logic with its wiring)",
+    },
+    "vco_core": {
+        "vco_bands": "extracted",
+    },
 }
-EXTRACTED = "extracted"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
@@ -34,6 +38,16 @@ BLOCK_FIGURES = (
     ("filter_c1_f", "Loop filter C1", 1e12, "pF"),
     ("filter_c2_f", "Loop filter C2", 1e12, "pF"),
 )
+BLOCK_RUNS = "schematic, the model bench's block runs"
+KVCO_RUNS = "schematic with the core extracted, the model bench's block runs"
+KVCO_BANDS = "schematic with the core extracted, vco_bands, code 8 at vdd/2 +/- 50 mV"
+
+# signoff's spec/table.md and the words of its spec check in report.json
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+STRETCH = " (stretch)"
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): ")
+ITEM_LIMIT = re.compile(r" \(([^()]*)\) at ")
+OTHER_ITEMS = re.compile(r"^(corners|pending/.*|.*/schematic)$")
 
 
 class DatasheetError(Exception):
@@ -42,17 +56,19 @@ class DatasheetError(Exception):
 
 @dataclass
 class Row:
-    config: str
     name: str
     about: str
-    bench: str
-    figure: str
-    low: float | None
-    high: float | None
+    limit: str
     unit: str
-    corners: list
-    samples: int
-    stretch: bool
+    worst: float | None
+    where: str
+    least: str
+    greatest: str
+    status: str  # signoff's word in spec/table.md: met, missed, not measured
+    verdict: str  # signoff's item status, open when pending, or stretch
+    text: str
+    pending: str
+    source: str
 
 
 # INPUTS
@@ -68,69 +84,104 @@ def read_toml(path):
 
 
 def read_configuration(root, name):
-    """A configuration with its included files, included rows first."""
+    """Each row's bench, which marks its source, and the corners, from a configuration and its includes."""
     path = root / "signoff" / f"{name}.toml"
     top = read_toml(path)
     includes = top.get("include", [])
     parts = [read_toml(root / item) for item in ([includes] if isinstance(includes, str) else includes)]
     parts.append(top)
-    corners, rows, benches = [], [], []
-    for part in parts:
-        corners += [corner["name"] for corner in part.get("corner", [])]
-        benches += [bench["name"] for bench in part.get("bench", [])]
-        for spec in part.get("spec", []):
-            bench, _, figure = spec["figure"].partition(".")
-            rows.append(Row(config=name, name=spec["name"], about=spec.get("about", ""), bench=bench,
-                            figure=figure, low=spec.get("min"), high=spec.get("max"),
-                            unit=spec.get("unit", ""), corners=spec.get("corners", []),
-                            samples=spec.get("samples", 0), stretch=spec.get("stretch", False)))
+    corners = [corner for part in parts for corner in part.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{path}: no corner in the configuration or its includes")
-    return {"name": name, "corners": corners, "rows": rows, "benches": benches,
-            "limits": parts[0] if len(parts) > 1 else top}
+    benches = {spec["name"]: spec["figure"].partition(".")[0] for part in parts for spec in part.get("spec", [])}
+    return {"name": name, "corners": corners, "benches": benches}
 
 
-def read_values(path):
-    """values.csv as {row: [(where, value, unit)]}, with None for an empty value."""
-    if not path.is_file():
+def read_report(path):
+    try:
+        report = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
+    if not isinstance(spec, dict) or "items" not in spec or "verdict" not in report:
+        raise DatasheetError(f"{path}: no verdict or no spec check with items")
+    return report
+
+
+def read_table(path):
+    """spec/table.md as a list of {column: text}."""
+    if not Path(path).is_file():
         raise DatasheetError(f"{path}: no such file")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        wanted = {"row", "where", "value", "unit", "netlist"}
-        if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: header is not row,where,value,unit,netlist")
-        for line in reader:
-            text = (line["value"] or "").strip()
-            try:
-                value = float(text) if text else None
-            except ValueError:
-                raise DatasheetError(f"{path}: {line['row']} at {line['where']}: value {text!r}") from None
-            if value is not None and not math.isfinite(value):
-                value = None
-            values.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
-    return values
+    lines = Path(path).read_text().splitlines()
+
+    def cells(line):
+        parts = re.split(r"(?<!\\)\|", line)
+        if len(parts) < 3 or parts[0].strip() or parts[-1].strip():
+            raise DatasheetError(f"{path}: not a table line: {line!r}")
+        return [part.strip().replace(r"\|", "|") for part in parts[1:-1]]
+
+    if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path}: header is not {' | '.join(TABLE_HEADER)}")
+    rows = []
+    for line in lines[2:]:
+        found = cells(line)
+        if len(found) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}: {len(found)} columns in {line!r}")
+        rows.append(dict(zip(TABLE_HEADER, found)))
+    return rows
 
 
-def read_pending(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    entries = []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        entries.append((key, reason.strip()))
-    return entries
+def signoff_rows(folder, configuration):
+    """The rows of a sign-off run with signoff's verdicts and worst figures.
 
+    spec/table.md gives each row's description, limit and range, and report.json its name, verdict
+    and worst figure. signoff writes both in the order of its rows, with the stretch rows among the
+    notes of report.json, so the two are read side by side and must agree on every row.
+    """
+    report = read_report(folder / "report.json")
+    table = read_table(folder / "spec" / "table.md")
+    spec = report["checks"]["spec"]
+    items = iter([item for item in spec["items"] if not OTHER_ITEMS.match(item["name"])])
+    notes = iter([match for match in map(STRETCH_NOTE.match, spec.get("notes", [])) if match])
+    figures = report.get("figures", {})
+    benches = SOURCES[configuration["name"]]
 
-def pending_reason(pending, config, row):
-    for key, reason in pending:
-        parts = key.split(":")
-        if len(parts) >= 3 and parts[1] == "spec" and fnmatch.fnmatch(config, parts[0]) \
-                and fnmatch.fnmatch(row, parts[2]):
-            return reason
-    return None
+    rows = []
+    for line in table:
+        stretch = line["Status"].endswith(STRETCH)
+        status = line["Status"].removesuffix(STRETCH)
+        if stretch:
+            note = next(notes, None)
+            if note is None or note.group(2) != status:
+                raise DatasheetError(f"{folder}: no stretch note of signoff for {line['Row']!r} ({status})")
+            name, verdict, text, pending = note.group(1), "stretch", "", ""
+        else:
+            item = next(items, None)
+            if item is None:
+                raise DatasheetError(f"{folder}: no item of signoff's spec check for {line['Row']!r}")
+            name, text, pending = item["name"], item.get("text", ""), item.get("pending", "")
+            verdict = "open" if pending else item["status"]
+            limit = ITEM_LIMIT.search(text)
+            if limit is not None and limit.group(1) != line["Limit"]:
+                raise DatasheetError(f"{folder}: item {name} ({text!r}) is not the row {line['Row']!r}")
+
+        worst = figures.get(f"spec.{name}")
+        if (worst is None) != (not line["Worst"]) or worst is not None and f"{worst:.5g}" != line["Worst"]:
+            raise DatasheetError(f"{folder}: row {name}: report.json gives {worst}, spec/table.md {line['Worst']!r}")
+        bench = configuration["benches"].get(name)
+        if bench is None:
+            raise DatasheetError(f"{folder}: row {name} is not in signoff/{configuration['name']}.toml")
+        if bench not in benches:
+            raise DatasheetError(f"bench {bench} of row {name} has no source")
+        rows.append(Row(name=name, about=line["Row"], limit=line["Limit"], unit=line["Unit"], worst=worst,
+                        where=line["Where"], least=line["Least"], greatest=line["Greatest"], status=status,
+                        verdict=verdict, text=text, pending=pending, source=benches[bench]))
+    left = [item["name"] for item in items] + [note.group(1) for note in notes]
+    if left:
+        raise DatasheetError(f"{folder}: report.json has rows that spec/table.md lacks: {', '.join(left)}")
+    return report["verdict"], rows
 
 
 def block_diagram(readme):
@@ -159,9 +210,9 @@ def printed_figures(folder):
     return figures
 
 
-def bench_runs(signoff, config, bench):
+def bench_runs(folder, bench):
     """Each run folder of a bench as {folder name: figures}; empty if the bench did not run."""
-    folder = signoff / config / "spec" / bench
+    folder = folder / "spec" / bench
     if not folder.is_dir():
         return {}
     runs = {}
@@ -175,8 +226,8 @@ def bench_runs(signoff, config, bench):
 # FORMATTING
 
 def number(value):
-    if value is None:
-        return ""
+    if value is None or not math.isfinite(value):
+        return "not measured"
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     if abs(value) >= 100:
@@ -188,33 +239,12 @@ def with_unit(text, unit):
     return f"{text} {unit}".strip() if text else text
 
 
-def limit_text(row):
-    if row.low is not None and row.high is not None:
-        return with_unit(f"{row.low:g} to {row.high:g}", row.unit)
-    if row.high is not None:
-        return "at most " + with_unit(f"{row.high:g}", row.unit)
-    return "at least " + with_unit(f"{row.low:g}", row.unit)
-
-
-def meets(row, value):
-    return ((row.low is None or value >= row.low) and (row.high is None or value <= row.high))
-
-
-def source(row):
-    if row.config == "vco_core":
-        return EXTRACTED
-    return SOURCES.get(row.bench, "schematic")
-
-
-def status(row, values, expected, pending):
-    """Met, missed or not measured, with pending and stretch marks."""
-    measured = [value for _, value in values if value is not None]
-    if len(measured) < expected or not measured:
-        text = "not measured" if not measured else f"{len(measured)} of {expected} measured"
-    else:
-        text = "met" if all(meets(row, value) for value in measured) else "missed"
-    marks = [mark for mark, on in (("stretch", row.stretch), ("pending", pending)) if on]
-    return text + (f" ({', '.join(marks)})" if marks else "")
+def verdict_text(row):
+    if row.verdict == "stretch":
+        return f"{row.status} (stretch, gates nothing)"
+    if row.verdict == "open":
+        return "open (pending)"
+    return row.verdict
 
 
 def table(header, lines):
@@ -225,40 +255,22 @@ def table(header, lines):
 
 # SECTIONS
 
-def figure_lines(configuration, values, pending, label):
-    lines, open_rows = [], []
-    for row in configuration["rows"]:
-        got = values.get(row.name, [])
-        reason = pending_reason(pending, configuration["name"], row.name)
-        if reason:
-            open_rows.append((configuration["name"], row.name, reason))
-        base = [f"{row.name}", row.about]
-        tail = [limit_text(row)]
-        if row.samples:
-            corner = (row.corners or ["tt"])[0]
-            found = [(where, value) for where, value, _ in got if where.startswith(corner + " sample")]
-            measured = [value for _, value in found if value is not None]
-            figure = ("not measured" if not measured else
-                      with_unit(f"{number(min(measured))} to {number(max(measured))}", row.unit))
-            lines.append(base + [f"{corner}, {row.samples} samples", figure] + tail
-                         + [status(row, found, row.samples, reason), source(row), label])
-            continue
-        found = {where: value for where, value, _ in got}
-        corners = row.corners or configuration["corners"]
-        wheres = corners + [where for where in found if where not in corners]
-        for index, where in enumerate(wheres):
-            value = found.get(where)
-            figure = "not measured" if value is None else with_unit(number(value), row.unit)
-            about = base if index == 0 else [row.name, ""]
-            lines.append(about + [where, figure] + tail
-                         + [status(row, [(where, value)], 1, reason), source(row), label])
-    return lines, open_rows
+def figure_lines(rows):
+    lines = []
+    for row in rows:
+        if row.worst is None:
+            worst, where, spread = "not measured", "", ""
+        else:
+            worst, where = with_unit(number(row.worst), row.unit), row.where
+            spread = "" if row.least == row.greatest else with_unit(f"{row.least} to {row.greatest}", row.unit)
+        lines.append([row.name, row.about, worst, where, spread, with_unit(row.limit, row.unit),
+                      verdict_text(row), row.source])
+    return lines
 
 
 def corner_table(configuration):
-    corners = configuration["limits"].get("corner", [])
     lines = []
-    for corner in corners:
+    for corner in configuration["corners"]:
         passives = ", ".join(f"{kind} {corner[kind]}" for kind in ("res", "cap", "hbt") if kind in corner)
         lines.append([corner["name"], corner.get("process", ""), f"{corner['vdd']:g} V",
                       f"{corner['temp']:g} C", passives or "typical"])
@@ -269,61 +281,48 @@ def per_corner(runs, corners, name, scale=1.0):
     cells = []
     for corner in corners:
         value = runs.get(corner, {}).get(name)
-        cells.append("not measured" if value is None else number(value * scale))
+        cells.append(number(None if value is None else value * scale))
     return cells
 
 
-def block_figures(signoff, corners):
+def block_figures(folder, corners):
     """The model bench's block figures, and Kvco at mid-rail."""
-    model = bench_runs(signoff, "shale_lock", "model")
+    model = bench_runs(folder, "model")
     lines = []
     for name, what, scale, unit in BLOCK_FIGURES:
-        lines.append([what, unit] + per_corner(model, corners, name, scale) + ["model bench, block runs"])
+        lines.append([what, unit] + per_corner(model, corners, name, scale) + [BLOCK_RUNS])
     kvco = {corner: figures.get("kvco_mhz_per_v") for corner, figures in model.items()}
-    where = "model bench, block runs"
+    where = KVCO_RUNS
     if not any(value is not None for value in kvco.values()):
-        bands = bench_runs(signoff, "shale_lock", "vco_bands")
-        kvco = {corner: figures.get("kvco_mhz_per_v") for corner, figures in bands.items()}
-        where = "vco_bands, code 8 at vdd/2 +/- 50 mV"
-    lines.append(["Kvco at mid-rail", "MHz/V"]
-                 + ["not measured" if kvco.get(corner) is None else number(kvco[corner]) for corner in corners]
-                 + [where])
+        kvco = {corner: figures.get("kvco_mhz_per_v") for corner, figures in bench_runs(folder, "vco_bands").items()}
+        where = KVCO_BANDS
+    lines.append(["Kvco at mid-rail", "MHz/V"] + [number(kvco.get(corner)) for corner in corners] + [where])
     return table(["Figure", "Unit"] + corners + ["Source"], lines), bool(model)
 
 
-def lock_times(values, corners):
-    got = {where: value for where, value, _ in values.get("lock_time", [])}
-    return ", ".join(f"{number(got[c])} us at {c}" if got.get(c) is not None else f"not measured at {c}"
-                     for c in corners)
-
-
 def render(label, root, signoff, noise_folder=None, noise_label=None):
-    configurations = [read_configuration(root, name) for name in CONFIGS]
-    values = {name: read_values(signoff / name / "spec" / "values.csv") for name in CONFIGS}
-    pending = read_pending(root / "signoff" / "pending")
+    configurations = {name: read_configuration(root, name) for name in CONFIGS}
+    verdicts, rows = {}, []
+    for name in CONFIGS:
+        verdicts[name], found = signoff_rows(signoff / name, configurations[name])
+        rows += found
     diagram = block_diagram(root / "README.md")
-    macro = configurations[0]
-    corners = macro["corners"]
+    macro = configurations["shale_lock"]
+    corners = [corner["name"] for corner in macro["corners"]]
+    folder = signoff / "shale_lock"
 
-    lines, open_rows = [], []
-    for configuration in configurations:
-        more_lines, more_open = figure_lines(configuration, values[configuration["name"]], pending, label)
-        lines += more_lines
-        open_rows += more_open
-
-    blocks, model_ran = block_figures(signoff, corners)
-    flow = bench_runs(signoff, "shale_lock", "logic_flow")
+    blocks, model_ran = block_figures(folder, corners)
+    flow = bench_runs(folder, "logic_flow")
     logic_ua = next((figures["logic_idd_ua"] for figures in flow.values() if "logic_idd_ua" in figures), None)
-    locks = bench_runs(signoff, "shale_lock", "pll_lock")
-    # vco_noise feeds no row, so signoff run leaves it out; its figures may come from a run of its own
-    noise = bench_runs(signoff, "shale_lock", "vco_noise")
-    if noise_folder is not None:
-        noise = bench_runs(noise_folder.parent, noise_folder.name, "vco_noise")
+    locks = bench_runs(folder, "pll_lock")
+    # signoff run leaves out vco_noise, which feeds no row, so its figures come from a run of their own
+    noise = bench_runs(folder, "vco_noise") if noise_folder is None else bench_runs(noise_folder, "vco_noise")
+    noise_source = label if noise_folder is None else noise_label
 
     out = []
     out.append("# Shale-lock datasheet\n")
-    out.append(f"This file is generated by shale_lock/datasheet.py from the spec/values.csv of the "
-               f"{label}, and must not be edited by hand.\n")
+    out.append(f"This file is generated by shale_lock/datasheet.py from the report.json and spec/table.md "
+               f"of the {label}, and must not be edited by hand.\n")
 
     out.append("## Description\n")
     out.append("Shale-lock is a charge-pump PLL macro that clocks a microcontroller on IHP SG13G2 at "
@@ -332,9 +331,11 @@ def render(label, root, signoff, noise_folder=None, noise_label=None):
                "or stored, and the loop then locks. The VCO is a five-stage current-starved ring whose "
                "starving current is the sum of a floor, a V-to-I on vctrl and a binary-weighted band "
                "DAC. Every device is sg13_lv.\n")
-    out.append("Each figure below is marked with its source: the real-number model, the hand-written "
-               "schematics with the drawn VCO core extracted, the extracted core alone, the RTL or the "
-               "routed logic.\n")
+    out.append("The VCO core is drawn and extracted, and every other block is simulated from its "
+               "schematic. Each figure below is marked with its source: model (the real-number model), "
+               "schematic, schematic with the core extracted (the extracted core inside otherwise "
+               "schematic circuits) or extracted (the extracted core alone, or the routed logic with its "
+               "wiring). The logic's RTL counts as model.\n")
 
     out.append("## Block diagram\n")
     out.append("```\n" + diagram + "\n```\n")
@@ -378,20 +379,30 @@ def render(label, root, signoff, noise_folder=None, noise_label=None):
     ]) + "\n")
     out.append("If lock has not risen 8 windows after the loop closed, the sequence restarts at the "
                "precharge. Two consecutive windows that miss 8N drop lock.\n")
+    lock_text = ", ".join(f"{number(locks.get(c, {}).get('lock_time_us'))} us at {c}"
+                          if locks.get(c, {}).get("lock_time_us") is not None else f"not measured at {c}"
+                          for c in corners)
     bands = [f"{locks[c]['band_code']:.0f} at {c}" for c in corners
              if c in locks and "band_code" in locks[c]]
-    out.append(f"Measured lock time from en, N = 16 (pll_lock, schematic, core extracted): "
-               f"{lock_times(values['shale_lock'], corners)}."
-               + (f" Calibration picked band {', '.join(bands)}." if bands else "") + "\n")
+    out.append(f"Measured lock time from en, N = 16 (pll_lock, schematic with the core extracted): "
+               f"{lock_text}." + (f" Calibration picked band {', '.join(bands)}." if bands else "") + "\n")
 
     out.append("## Figures\n")
-    out.append("The table holds every row of signoff/shale_lock.toml and signoff/vco_core.toml with its "
-               "limit. A row that stands in signoff/pending is marked pending, and a stretch row gates "
-               "nothing. A mismatch row shows the range of its samples.\n")
-    out.append(table(["Row", "What it is", "Corner", "Figure", "Limit", "Status", "Source", "Run"], lines) + "\n")
+    out.append(f"The table holds every row of signoff/shale_lock.toml and signoff/vco_core.toml with the "
+               f"worst figure over its corners or samples, where it was found, the range of the others, and "
+               f"the verdict that signoff gave it in the {label}. A row that fails and stands in "
+               f"signoff/pending is open, and a stretch row gates nothing. signoff's verdict was "
+               + " and ".join(f"{verdicts[name]} for {name}" for name in CONFIGS) + ".\n")
+    out.append(table(["Row", "What it is", "Worst", "Where", "Range", "Limit", "Verdict", "Source"],
+                     figure_lines(rows)) + "\n")
+    open_rows = [row for row in rows if row.pending]
     if open_rows:
-        out.append("Pending rows and their reasons:\n")
-        out.append("\n".join(f"- {config}:{name}: {reason}" for config, name, reason in open_rows) + "\n")
+        out.append("Open rows and their reasons, from signoff/pending:\n")
+        out.append("\n".join(f"- {row.name}: {row.pending}" for row in open_rows) + "\n")
+    failed = [row for row in rows if row.verdict not in ("pass", "stretch")]
+    if failed:
+        out.append("signoff's words on each row that did not pass:\n")
+        out.append("\n".join(f"- {row.name}: {row.text}" for row in failed) + "\n")
 
     out.append("## Block figures\n")
     if not model_ran:
@@ -409,24 +420,27 @@ def render(label, root, signoff, noise_folder=None, noise_label=None):
                "held at its switching point, from .noise, is turned into period jitter through the measured "
                "Kvco and the stage current (benches/vco_noise.sp). It covers the VCO and its bias chain, not "
                "the pump or the filter.\n")
-    if noise and noise_label:
-        out.append(f"These figures come from the {noise_label}, not from the {label}.\n")
     if noise:
+        out.append(f"signoff run leaves out vco_noise, which feeds no row, so these figures come from the "
+                   f"{noise_source}.\n" if noise_folder is not None else
+                   f"These figures come from the {noise_source}.\n")
         out.append(table(["Figure", "Unit"] + corners + ["Source"], [
             ["Period jitter, rms", "ps"] + per_corner(noise, corners, "period_jitter_ps")
-            + ["schematic, core extracted, estimate"],
+            + ["schematic with the core extracted, estimate"],
             ["from the starving current", "ps"] + per_corner(noise, corners, "jitter_bias_ps") + [""],
             ["from the ring stages", "ps"] + per_corner(noise, corners, "jitter_ring_ps") + [""],
             ["Band", ""] + per_corner(noise, corners, "band_code") + [""],
             ["Kvco at the locked point", "MHz/V"] + per_corner(noise, corners, "kvco_mhz_per_v") + [""],
         ]) + "\n")
     else:
-        out.append("vco_noise did not run in this run, so the estimate is not measured.\n")
+        out.append(f"vco_noise did not run in the {noise_source}, so the estimate is not measured.\n")
 
     out.append("## Plots\n")
-    out.append("The 16 bands over vctrl at each corner, from the model bench's band tables:\n")
+    out.append(f"The 16 bands over vctrl at each corner, from the model bench's band tables in the {label} "
+               f"(schematic with the core extracted):\n")
     out.append("![Band table](band_table.png)\n")
-    out.append("vctrl and the band code of pll_lock at tt, from enable to the end of its figure window:\n")
+    out.append(f"vctrl and the band code of pll_lock at tt in the {label} (schematic with the core "
+               f"extracted), from enable to the end of its figure window:\n")
     out.append("![Lock transient](lock_transient.png)\n")
     return "\n".join(out)
 
@@ -437,14 +451,15 @@ def main(argv=None):
     parser.add_argument("--signoff", required=True, type=Path, help="signoff's output folder")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--root", type=Path, default=ROOT, help="project root with signoff/ and README.md")
-    parser.add_argument("--noise", type=Path, help="a signoff sim folder with vco_noise runs, which signoff run leaves out")
+    parser.add_argument("--noise", type=Path,
+                        help="a signoff sim folder with vco_noise runs, which signoff run leaves out")
     parser.add_argument("--noise-run", help="the run that made the vco_noise folder")
     args = parser.parse_args(argv)
     try:
         if (args.noise is None) != (args.noise_run is None):
             parser.error("--noise and --noise-run go together")
         text = render(args.run, args.root, args.signoff, args.noise, args.noise_run)
-    except (DatasheetError, KeyError) as error:
+    except (DatasheetError, KeyError, TypeError, AttributeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)

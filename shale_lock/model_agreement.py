@@ -10,6 +10,8 @@ DECK = ROOT / "benches" / "pll_lock.sp"
 CALIB = ROOT / "spice" / "calib.spice"
 N = 16
 TAIL = "0.2u"  # run end after lock first rises
+TAIL_S = 0.2e-6
+NO_LOCK_END_S = 15.4e-6  # the deck's run end when lock never rises
 
 
 def with_root(text, folder):
@@ -57,7 +59,10 @@ def transistor_lock(setting, folder):
 
 
 def read_lock(folder, vdd):
-    """Lock time (en to lock's first rise, us) and band code from pll_lock's trace, or None, None."""
+    """Lock time (en to lock's first rise, us) and band code from pll_lock's trace, or None, None.
+
+    A trace that stops before the run's end, 0.2 us after lock or at 15.4 us without one, is an error.
+    """
     level = vdd / 2
     trace = measure.read_columns(folder / "pll_lock_slow.txt", ["en", "lock", "band"])
     t = trace["time"]
@@ -65,8 +70,13 @@ def read_lock(folder, vdd):
     rises = measure.crossings(t, trace["lock"], level, "rise")
     rises = rises[rises > start]
     if len(rises) == 0:
+        if t[-1] < NO_LOCK_END_S:
+            raise model_bench.ModelError(f"trace ends at {t[-1] * 1e6:.3f} us with no lock, "
+                                         f"before the run's end at {NO_LOCK_END_S * 1e6:.1f} us")
         return None, None
     rise = float(rises[0])
+    if t[-1] < rise + TAIL_S - 1e-9:
+        raise model_bench.ModelError(f"trace ends at {t[-1] * 1e6:.3f} us, before {TAIL} after lock")
     # pll_lock's deck writes the band pins already weighted and scaled to a code
     band = float(measure.np.interp(rise, t, trace["band"]))
     if abs(band - round(band)) > 0.1:
@@ -74,12 +84,19 @@ def read_lock(folder, vdd):
     return (rise - start) * 1e6, round(band)
 
 
+def lock_time_error_pct(model_us, transistor_us):
+    """The model's lock time error, relative to the transistor run's lock time."""
+    if not transistor_us > 0 or not model_us > 0:
+        raise model_bench.ModelError(f"lock times {model_us} and {transistor_us} us: both must be positive")
+    return abs(model_us - transistor_us) / transistor_us * 100
+
+
 def main():
     try:
         setting = model_blocks.setting_from_environment()
         params = model_bench.run_blocks(setting.folder)
         runs = model_bench.run_model(params, 0, N, N, setting.folder / "model_sweep.log")
-        model = runs[0]
+        model = model_bench.check_draws(runs, 0, N, N)[0][0]
         transistor_us, transistor_band = transistor_lock(setting, setting.folder / "pll_lock")
     except (model_bench.ModelError, model_blocks.ModelBlocksError, measure.MeasureError,
             subprocess.CalledProcessError) as error:
@@ -99,8 +116,7 @@ def main():
     print(f"model_band = {model['band']}")
     print(f"model_closing_error_pct = {model['closing_pct']:.3f}")
     if model["locked"] and transistor_us is not None:
-        error_pct = abs(model["lock_us"] - transistor_us) / transistor_us * 100
-        print(f"lock_time_error_pct = {error_pct:.4f}")
+        print(f"lock_time_error_pct = {lock_time_error_pct(model['lock_us'], transistor_us):.4f}")
     return 0
 
 

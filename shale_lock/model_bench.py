@@ -19,6 +19,7 @@ N_LAST = 20
 VCTRL_LOW = 0.35
 VCTRL_HIGH = 0.85
 LOCK_LIMIT_US = 15.0
+SWEEP_LIMIT_US = 16.0  # a calibration that has not locked by then stops
 REFERENCE_HZ = 10e6
 
 RUN_LINE = re.compile(r"^run draw=(\d+) n=(\d+) locked=([01]) lock_us=(\S+) vctrl_v=(\S+) band=(\d+) "
@@ -44,26 +45,41 @@ def run_model(params, draws, n_first, n_last, log_path):
     if not SWEEP.is_file():
         raise ModelError(f"{SWEEP} is missing; `make model` builds it")
     command = ["vvp", "-n", str(SWEEP), f"+params={params}", f"+draws={draws}",
-               f"+seed={SEED}", f"+n_first={n_first}", f"+n_last={n_last}"]
+               f"+seed={SEED}", f"+n_first={n_first}", f"+n_last={n_last}",
+               f"+lock_limit_us={LOCK_LIMIT_US}", f"+vctrl_low={VCTRL_LOW}",
+               f"+vctrl_high={VCTRL_HIGH}", f"+limit_us={SWEEP_LIMIT_US}"]
     result = subprocess.run(command, capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "done" not in result.stdout.split("\n"):
+    if result.returncode != 0:
         raise ModelError(f"model sweep failed (exit {result.returncode}), see {log_path}")
     return parse_runs(result.stdout)
 
 
 def parse_runs(text):
-    runs = []
+    """Run records of the sweep's output, which must end with its closing `done`."""
+    runs, done = [], False
     for line in text.splitlines():
+        if line.strip() == "done":
+            done = True
+            continue
         if not line.startswith("run "):
             continue
+        if done:
+            raise ModelError(f"model record after done: {line!r}")
         match = RUN_LINE.match(line.strip())
         if not match:
             raise ModelError(f"unreadable model line: {line!r}")
         draw, n, locked, lock_us, vctrl_v, band, closing = match.groups()
-        runs.append({"draw": int(draw), "n": int(n), "locked": locked == "1",
-                     "lock_us": float(lock_us), "vctrl_v": float(vctrl_v), "band": int(band),
-                     "closing_pct": float(closing)})
+        try:
+            runs.append({"draw": int(draw), "n": int(n), "locked": locked == "1",
+                         "lock_us": float(lock_us), "vctrl_v": float(vctrl_v), "band": int(band),
+                         "closing_pct": float(closing)})
+        except ValueError:
+            raise ModelError(f"unreadable model line: {line!r}") from None
+        if not all(math.isfinite(runs[-1][key]) for key in ("lock_us", "vctrl_v", "closing_pct")):
+            raise ModelError(f"model line with a value that is not a number: {line!r}")
+    if not done:
+        raise ModelError("model output ends without done")
     return runs
 
 
@@ -72,22 +88,45 @@ def run_fails(run):
             or not VCTRL_LOW <= run["vctrl_v"] <= VCTRL_HIGH)
 
 
-def figures(runs, draws, n_first, n_last):
-    """Rows of the corner (draw 0) over every N, and the draws that fail at any N."""
-    expected = {(d, n) for d in range(draws + 1) for n in range(n_first, n_last + 1)}
-    got = {(r["draw"], r["n"]) for r in runs}
-    if got != expected or len(runs) != len(expected):
-        raise ModelError(f"model printed {len(runs)} runs for {len(expected)} expected")
+def check_draws(runs, draws, n_first, n_last):
+    """Each draw's records in order of N: draw 0 every N, a process draw every N up to its first failure."""
+    by_draw = {}
+    for run in runs:
+        by_draw.setdefault(run["draw"], []).append(run)
+    if sorted(by_draw) != list(range(draws + 1)):
+        missing = sorted(set(range(draws + 1)) - set(by_draw))
+        extra = sorted(set(by_draw) - set(range(draws + 1)))
+        raise ModelError(f"model records: draws {missing[:5]} missing, {extra[:5]} not asked for")
+    every_n = list(range(n_first, n_last + 1))
+    for draw, records in by_draw.items():
+        got = [run["n"] for run in records]
+        if got != every_n[:len(got)]:
+            raise ModelError(f"draw {draw}: N = {got}, not {n_first} upwards in steps of one")
+        fails = [run_fails(run) for run in records]
+        if draw == 0 and len(got) != len(every_n):
+            raise ModelError(f"draw 0: {len(got)} of {len(every_n)} N")
+        if draw > 0 and any(fails[:-1]):
+            raise ModelError(f"draw {draw}: runs on past its first failing N")
+        if draw > 0 and not fails[-1] and len(got) != len(every_n):
+            raise ModelError(f"draw {draw}: stops at N = {got[-1]} without a failure")
+    return by_draw
 
-    nominal = [r for r in runs if r["draw"] == 0]
+
+def figures(runs, draws, n_first, n_last):
+    """Rows of the corner (draw 0) over every N, and the draws that fail at some N."""
+    by_draw = check_draws(runs, draws, n_first, n_last)
+
+    nominal = by_draw[0]
     locked = [r for r in nominal if r["locked"]]
     result = {}
     if locked:
         result["vctrl_min_v"] = min(r["vctrl_v"] for r in locked)
         result["vctrl_max_v"] = max(r["vctrl_v"] for r in locked)
     # A run that never locked counts at the sweep's time limit, beyond the row's limit
-    result["lock_time_max_us"] = max(r["lock_us"] for r in nominal)
-    failed_draws = sorted({r["draw"] for r in runs if r["draw"] > 0 and run_fails(r)})
+    result["lock_time_max_us"] = max(r["lock_us"] if r["locked"] else max(r["lock_us"], SWEEP_LIMIT_US)
+                                     for r in nominal)
+    failed_draws = [draw for draw, records in sorted(by_draw.items())
+                    if draw > 0 and run_fails(records[-1])]
     result["calibration_failures"] = len(failed_draws)
     result["unlocked_runs_nominal"] = len(nominal) - len(locked)
     return result, failed_draws
@@ -153,7 +192,7 @@ def main():
                   f"vctrl {run['vctrl_v']:.4f} V, lock {run['lock_us']:.2f} us"
                   + ("" if run["locked"] else ", not locked"))
     if failed_draws:
-        print(f"note: draws failing at some N: {' '.join(map(str, failed_draws[:20]))}")
+        print(f"note: draws failing, each stopped at its first failing N: {' '.join(map(str, failed_draws[:20]))}")
     print(f"note: {DRAWS} process draws, seed {SEED}, N = {N_FIRST} to {N_LAST}")
     if margins:
         worst = min(margins, key=lambda item: item[2])

@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -7,18 +8,39 @@ from shale_lock import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet_signoff"
+NOISE = ROOT / "tests" / "cases" / "datasheet_noise"
 LABEL = "test run of the datasheet cases"
+NOISE_LABEL = "test run of vco_noise"
 
 
-def generate(tmp_path, signoff=CASE):
+def generate(tmp_path, signoff=CASE, noise=NOISE):
     out = tmp_path / "datasheet.md"
-    code = datasheet.main(["--run", LABEL, "--signoff", str(signoff), "--out", str(out)])
+    extra = ["--noise", str(noise), "--noise-run", NOISE_LABEL] if noise else []
+    code = datasheet.main(["--run", LABEL, "--signoff", str(signoff), "--out", str(out)] + extra)
     return code, (out.read_text() if out.is_file() else "")
 
 
-def table_lines(text, row, corner):
-    return [line for line in text.splitlines()
-            if line.startswith(f"| {row} |") and f"| {corner} |" in line]
+def row_line(text, row):
+    lines = [line for line in text.splitlines() if line.startswith(f"| {row} |")]
+    assert len(lines) == 1, row
+    return lines[0]
+
+
+def copy_case(tmp_path):
+    signoff = tmp_path / "signoff"
+    shutil.copytree(CASE, signoff)
+    return signoff
+
+
+def edit_report(signoff, config, change):
+    path = signoff / config / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def item(report, name):
+    return next(entry for entry in report["checks"]["spec"]["items"] if entry["name"] == name)
 
 
 def test_header_names_the_run(tmp_path):
@@ -28,76 +50,145 @@ def test_header_names_the_run(tmp_path):
     assert lines[0] == "# Shale-lock datasheet"
     assert "shale_lock/datasheet.py" in lines[2] and LABEL in lines[2]
     assert "must not be edited by hand" in lines[2]
+    assert "FAIL for shale_lock and PASS for vco_core" in text
 
 
-def test_every_row_is_shown(tmp_path):
+def test_every_row_of_the_run_is_shown(tmp_path):
     _, text = generate(tmp_path)
-    for name in datasheet.CONFIGS:
-        configuration = datasheet.read_configuration(ROOT, name)
-        for row in configuration["rows"]:
-            assert any(line.startswith(f"| {row.name} |") for line in text.splitlines()), row.name
+    for config in datasheet.CONFIGS:
+        for line in datasheet.read_table(CASE / config / "spec" / "table.md"):
+            assert f"| {line['Row']} |" in text, line["Row"]
 
 
-def test_figures_are_judged_against_their_limits(tmp_path):
+def test_verdicts_are_signoff_own(tmp_path):
     _, text = generate(tmp_path)
-    assert "| 33.90 ps | at most 200 ps | met |" in table_lines(text, "phase_offset", "tt")[0]
-    assert "| 251.5 ps | at most 200 ps | missed |" in table_lines(text, "phase_offset", "fast")[0]
-    assert "| at least 0 ns | missed" in table_lines(text, "logic_setup_slack", "tt")[0]
-    assert "missed (stretch)" in table_lines(text, "vctrl_ripple", "tt")[0]
-    mismatch = table_lines(text, "band_overlap_mismatch", "tt, 8 samples")[0]
-    assert "0.4286 to 0.4864" in mismatch and "2 of 8 measured" in mismatch
+    assert "| 9.711 us | slow | 8.8103 to 9.7106 us | at most 15 us | pass |" in row_line(text, "lock_time")
+    assert "| 251.5 ps | fast | 19.127 to 251.5 ps | at most 200 ps | fail |" in row_line(text, "phase_offset")
+    assert "| -0.2500 ns | tt |  | at least 0 ns | fail |" in row_line(text, "logic_setup_slack")
+    assert "| missed (stretch, gates nothing) |" in row_line(text, "vctrl_ripple")
+    assert "| not measured |" in row_line(text, "band_overlap_mismatch")
+    assert "| fail |" in row_line(text, "band_overlap_mismatch")
+    # met within its limit, but signoff fails it for its single corner
+    assert "| 72.68 deg | tt |  | at least 45 deg | fail |" in row_line(text, "pump_amplifier_stability")
+    assert "- pump_amplifier_stability: measured only at tt" in text
+    assert "| open (pending) |" in row_line(text, "model_agreement")
+    assert "- model_agreement: the model_agreement bench had no transistor lock" in text
+    assert "| 236.2 MHz | slow | 236.2 to 358.84 MHz | at least 200 MHz | pass |" in row_line(text, "band_high")
 
 
-def test_missing_values_are_not_measured(tmp_path):
-    _, text = generate(tmp_path)
-    assert "not measured" in table_lines(text, "lock", "slow")[0]
-    assert "not measured" in table_lines(text, "band_high", "fast")[-1]
+def test_a_verdict_is_taken_as_signoff_gives_it(tmp_path):
+    signoff = copy_case(tmp_path)
+    edit_report(signoff, "shale_lock", lambda report: item(report, "lock_time").update(status="fail"))
+    edit_report(signoff, "shale_lock", lambda report: item(report, "phase_offset").update(status="pass"))
+    _, text = generate(tmp_path, signoff)
+    assert "| at most 15 us | fail |" in row_line(text, "lock_time")
+    assert "| at most 200 ps | pass |" in row_line(text, "phase_offset")
+
+
+def test_worst_figure_is_the_report_own(tmp_path):
+    signoff = copy_case(tmp_path)
+    edit_report(signoff, "vco_core", lambda report: report["figures"].update({"spec.band_high": 358.84300543}))
+    code, _ = generate(tmp_path, signoff)
+    assert code != 0
 
 
 def test_sources(tmp_path):
     _, text = generate(tmp_path)
-    assert "| extracted |" in table_lines(text, "band_high", "tt")[-1]
-    assert "| schematic, core extracted |" in table_lines(text, "band_high", "tt")[0]
-    assert "| schematic |" in table_lines(text, "pump_amplifier_stability", "tt")[0]
-    assert "| model |" in table_lines(text, "vctrl_every_n_high", "tt")[0]
-    assert "| routed logic |" in table_lines(text, "logic_route", "tt")[0]
-    assert "| RTL |" in table_lines(text, "logic_reset", "tt")[0]
+    assert row_line(text, "band_high").endswith("| extracted |")
+    assert row_line(text, "lock_time").endswith("| schematic with the core extracted |")
+    assert row_line(text, "pump_amplifier_stability").endswith("| schematic |")
+    assert row_line(text, "vctrl_every_n_high").endswith("| model |")
+    assert row_line(text, "model_agreement").endswith("| model and schematic with the core extracted |")
+    assert row_line(text, "logic_setup_slack").endswith("| extracted (the routed logic with its wiring) |")
+    assert row_line(text, "logic_reset").endswith("| model (the RTL alone) |")
 
 
 def test_bench_logs(tmp_path):
     _, text = generate(tmp_path)
-    assert "| PFD reset pulse width | ps | 210 |" in text
+    assert ("| PFD reset pulse width | ps | 210 | not measured | not measured "
+            "| schematic, the model bench's block runs |") in text
+    assert "| Kvco at mid-rail | MHz/V | not measured | not measured | not measured | schematic with the core" in text
     assert "98.40 uA at 160 MHz" in text
-    assert "| Period jitter, rms | ps | 13.29 | not measured | not measured |" in text
+    assert "9.710 us at tt, not measured at slow" in text
     assert "Calibration picked band 5 at tt." in text
 
 
-@pytest.mark.parametrize("missing", ["shale_lock/spec/values.csv", "vco_core/spec/values.csv",
-                                     "shale_lock/spec/model/tt/command.log"])
+def test_noise_comes_from_the_run_named(tmp_path):
+    _, text = generate(tmp_path)
+    assert f"so these figures come from the {NOISE_LABEL}." in text
+    assert "| Period jitter, rms | ps | 13.29 | 17.14 | not measured |" in text
+
+
+def test_noise_without_its_run_is_not_measured(tmp_path):
+    _, text = generate(tmp_path, noise=None)
+    assert f"vco_noise did not run in the {LABEL}, so the estimate is not measured." in text
+    assert "Period jitter, rms" not in text
+
+
+def test_noise_folder_needs_its_run_name(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.main(["--run", LABEL, "--signoff", str(CASE), "--out", str(tmp_path / "x.md"),
+                        "--noise", str(NOISE)])
+
+
+@pytest.mark.parametrize("missing", ["shale_lock/report.json", "vco_core/report.json",
+                                     "shale_lock/spec/table.md", "shale_lock/spec/model/tt/command.log"])
 def test_missing_file_fails(tmp_path, missing):
-    signoff = tmp_path / "signoff"
-    shutil.copytree(CASE, signoff)
+    signoff = copy_case(tmp_path)
     (signoff / missing).unlink()
     code, _ = generate(tmp_path, signoff)
     assert code != 0
 
 
-def test_garbled_value_fails(tmp_path):
-    signoff = tmp_path / "signoff"
-    shutil.copytree(CASE, signoff)
-    path = signoff / "vco_core" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("331.19616637", "33l.2"))
+def test_truncated_report_fails(tmp_path):
+    signoff = copy_case(tmp_path)
+    path = signoff / "shale_lock" / "report.json"
+    path.write_text(path.read_text()[:-200])
     code, _ = generate(tmp_path, signoff)
     assert code != 0
 
 
-def test_limits_both_ways():
-    low = datasheet.Row("c", "r", "", "b", "f", 0.35, None, "V", [], 0, False)
-    high = datasheet.Row("c", "r", "", "b", "f", None, 0.85, "V", [], 0, False)
-    assert datasheet.meets(low, 0.36) and not datasheet.meets(low, 0.34)
-    assert datasheet.meets(high, 0.84) and not datasheet.meets(high, 0.86)
-    assert datasheet.limit_text(low) == "at least 0.35 V"
-    assert datasheet.limit_text(high) == "at most 0.85 V"
+@pytest.mark.parametrize("old, new", [
+    ("| 9.7106 | us | slow |", "| 9.7l06 | us | slow |"),
+    ("| at most 200 | 251.5 |", "| at most 2OO | 251.5 |"),
+    ("| 0.7472 | V | fast | 0.5998 | 0.7472 | met |", "| 0.7472 | V | fast | 0.5998 | met |"),
+])
+def test_garbled_table_fails(tmp_path, old, new):
+    signoff = copy_case(tmp_path)
+    path = signoff / "shale_lock" / "spec" / "table.md"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    code, _ = generate(tmp_path, signoff)
+    assert code != 0
+
+
+def test_table_cut_short_fails(tmp_path):
+    signoff = copy_case(tmp_path)
+    path = signoff / "shale_lock" / "spec" / "table.md"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    code, _ = generate(tmp_path, signoff)
+    assert code != 0
+
+
+def test_row_missing_from_the_report_fails(tmp_path):
+    signoff = copy_case(tmp_path)
+    edit_report(signoff, "shale_lock", lambda report: report["checks"]["spec"]["items"].pop(1))
+    code, _ = generate(tmp_path, signoff)
+    assert code != 0
+
+
+def test_row_unknown_to_the_configuration_fails(tmp_path):
+    signoff = copy_case(tmp_path)
+    edit_report(signoff, "shale_lock", lambda report: item(report, "logic_reset").update(name="logic_nokit"))
+    code, _ = generate(tmp_path, signoff)
+    assert code != 0
+
+
+def test_table_reads_escaped_bars(tmp_path):
+    path = tmp_path / "table.md"
+    header = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n" + "|---" * 8 + "|\n"
+    path.write_text(header + r"| a \| b | at most 1 | 0.5 | V | tt | 0.5 | 0.5 | met |" + "\n")
+    assert datasheet.read_table(path)[0]["Row"] == "a | b"
 
 
 def test_band_table_reads_every_band(tmp_path):
