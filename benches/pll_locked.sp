@@ -2,10 +2,8 @@ Shale-lock loop from its own locked point, N = 16
 * The calibration logic is left out: its outputs are held at the values it
 * leaves at lock and reach the blocks through kit buffers, as in the macro.
 .csparam vddc = {vdd}
-.param band_code = 5 ; the band pll_lock picks at typical with the core extracted (.ci/run of 93878be, doc/long_runs.md)
-.csparam band_start = {band_code}
-.param vctrl_start = 0.64 ; first guess, then each trial's vctrl
-.csparam vctrl_guess = {vctrl_start}
+.param band_code = 8 ; the search's first band, then each trial's
+.param vctrl_start = {vdd/2} ; mid-rail, then each trial's vctrl
 .param ref_delay = 10n
 .csparam ref_delay_trial = {ref_delay}
 .param div_release = 1 ; divider and PFD stay in reset until the closing run sets these
@@ -106,131 +104,177 @@ set num_threads=1
 setplot const
 let half = vddc/2
 let target = 160e6
-let kvco = 83e6 ; about Kvco at typical, for the first step only
 let trial = 0
-let vtrial = vctrl_guess
+let trials_most = 24
+let vtrial = half
+let band = 8
+let band_bit = 8
+let band_low = 0
+let stage = 0
+let freq_half = vector(16)*0
 let vprevious = 0
 let error_previous = 0
-let band = band_start
-let band_code_now = band_start
-let band_steps = 0
-let trial_in_band = 0
-let band_step_hz = 12e6 ; near the largest band step at slow, 11.9 MHz (vco_bands)
+let error = 0
+let period = 0
+let edge_found = 0
+let ref_found = 0
+let searching = 1
 
-* OPEN-LOOP SEARCH FOR 160 MHZ
-* Every trial is a fresh run at its own vctrl, and the sample keeps its
-* mismatch draw across reset. reset also drops the options and saves, so
-* both are given again. A Newton step with the typical gain is followed by
-* secant steps until the VCO is within 20 kHz of 160 MHz. A search pushed
-* against a clamp in its last band stops, and the loop still closes from it.
-while trial < 12
+* OPEN-LOOP TRIALS
+* Every trial is a fresh run at its own band and vctrl, and the sample keeps
+* its mismatch draw across reset. reset also drops the options and saves, so
+* both are given again. The band trials time 8 periods and the vctrl trials
+* 16. Stage 0 sets each band bit from bit 3 down with
+* vctrl at mid-rail and clears it where the VCO runs above 160 MHz, stage 1
+* keeps band k or k+1, whichever is nearer 160 MHz (k on a tie), as the
+* calibration logic does, and stage 2 moves vctrl by secant steps until the
+* VCO is within 20 kHz of 160 MHz. A search pushed against a clamp stops,
+* and the loop still closes from it.
+while searching > 0
+  alterparam band_code = $&band
   alterparam vctrl_start = $&vtrial
   reset
   option reltol=1e-3 vntol=1e-4 abstol=1e-10
   save v(div_clk) v(refsq)
-  tran 1n 240n 0 100p
-  meas tran edge_first when v(div_clk)=$&half rise=8
-  meas tran edge_last when v(div_clk)=$&half rise=24
+  if stage lt 2
+    tran 1n 200n 0 100p
+    meas tran edge_first when v(div_clk)=$&half rise=4
+    meas tran edge_last when v(div_clk)=$&half rise=12
+  else
+    tran 1n 240n 0 100p
+    meas tran edge_first when v(div_clk)=$&half rise=8
+    meas tran edge_last when v(div_clk)=$&half rise=24
+  end
   meas tran ref_first when v(refsq)=$&half rise=1
   set run = $curplot
   setplot const
-  let period = ({$run}.edge_last - {$run}.edge_first)/16
+  let period = ({$run}.edge_last - {$run}.edge_first)/(8 + 8*(stage eq 2))
   let edge_found = {$run}.edge_last
   let ref_found = {$run}.ref_first
   let error = 1/period - target
   destroy $run
   let trial = trial + 1
-  let trial_in_band = trial_in_band + 1
-  echo "open-loop trial $&trial at $&vtrial V, $&error Hz from 160 MHz"
-  if abs(error) < 20e3
-    break
-  end
-  if trial eq 12
-    break
+  echo "open-loop trial $&trial in band $&band at $&vtrial V, $&error Hz from 160 MHz"
+  if trial ge trials_most
+    let searching = 0
   end
 
-  let slope = kvco
-  if trial_in_band > 1
-    let slope = (error - error_previous)/(vtrial - vprevious)
-  end
-  if slope < 10e6
-    let slope = kvco
-  end
-  let step = -error/slope
-  if step > 0.25
-    let step = 0.25
-  end
-  if step < -0.25
-    let step = -0.25
-  end
-  let vprevious = vtrial
-  let error_previous = error
-  let vtrial = vtrial + step
-
-  * A corner whose 160 MHz lies outside this band's vctrl room moves to the
-  * band that the error points at, as calibration would pick another band,
-  * and starts again from the first guess.
-  let jump = -error/band_step_hz
-  if jump > 0
-    let jump = floor(jump + 0.5)
-    if jump < 1
-      let jump = 1
+  if stage eq 0
+    let freq_half[$&band] = 1/period
+    if error > 0
+      let band = band - band_bit
     end
+    let band_bit = floor(band_bit/2)
+    if band_bit ge 1
+      let band = band + band_bit
+      continue
+    end
+    let band_low = band
+    let stage = 1
   else
-    let jump = -floor(-jump + 0.5)
-    if jump > -1
-      let jump = -1
+    if stage eq 1
+      let freq_half[$&band] = 1/period
     end
   end
-  if vtrial > 0.85 & band_steps < 4
-    let band = band + jump*(jump gt 0)
+
+  if stage eq 1
+    if band_low eq 15
+      let stage = 2
+      let band = 15
+    else
+      if freq_half[band_low] eq 0
+        let band = band_low
+        continue
+      end
+      let band_high = band_low + 1
+      if freq_half[band_high] eq 0
+        let band = band_high
+        continue
+      end
+      let stage = 2
+      let band = band_low
+      if abs(freq_half[band_high] - target) < abs(freq_half[band_low] - target)
+        let band = band_high
+      end
+    end
+
+    * The kept band's trial at mid-rail is the first point of the vctrl
+    * search, and a first step of 50 mV toward 160 MHz gives the slope.
+    let vprevious = half
+    let error_previous = freq_half[band] - target
+    let vtrial = half - 0.05*(error_previous gt 0) + 0.05*(error_previous lt 0)
+    continue
   end
-  if vtrial < 0.35 & band_steps < 4
-    let band = band + jump*(jump lt 0)
+
+  if abs(error) < 20e3
+    let searching = 0
   end
-  if band > 15
-    let band = 15
-  end
-  if band < 0
-    let band = 0
-  end
-  if band ne band_code_now
-    let band_steps = band_steps + 1
-    let band_code_now = band
-    alterparam band_code = $&band
-    let vtrial = vctrl_guess
-    let vprevious = 0
-    let error_previous = 0
-    let trial_in_band = 0
-  end
-  if vtrial > 1.1
-    let vtrial = 1.1
-  end
-  if vtrial < 0.3
-    let vtrial = 0.3
-  end
-  if abs(vtrial - vprevious) < 1e-6
-    let vtrial = vprevious
-    break
+  if searching > 0
+    let slope = (error - error_previous)/(vtrial - vprevious)
+    let step = -0.05*(error gt 0) + 0.05*(error lt 0)
+    if slope > 1e6
+      let step = -error/slope
+    end
+    if step > 0.25
+      let step = 0.25
+    end
+    if step < -0.25
+      let step = -0.25
+    end
+    let vprevious = vtrial
+    let error_previous = error
+    let vtrial = vtrial + step
+    if vtrial > 1.1
+      let vtrial = 1.1
+    end
+    if vtrial < 0.3
+      let vtrial = 0.3
+    end
+    if abs(vtrial - vprevious) < 1e-6
+      let vtrial = vprevious
+      let searching = 0
+    end
   end
 end
 let period_ns = period*1e9
 let error_khz = error/1e3
+echo "band_code = $&band"
 echo "vctrl_open_v = $&vtrial"
-echo "open_band = $&band"
 echo "open_period_ns = $&period_ns"
 echo "open_error_khz = $&error_khz"
 echo "open_trials = $&trial"
 
+* FEEDBACK DELAY
+* One more trial at the found vctrl releases the divider halfway between its
+* 8th and 9th clock edges. Its first output edge then follows the 25th clock
+* edge, N + 1 edges later, by the divider's clock-to-output delay.
+let probe_release = edge_found - 16*period + period/2
+alterparam div_release = $&probe_release
+reset
+option reltol=1e-3 vntol=1e-4 abstol=1e-10
+save v(div_clk) v(fb)
+tran 1n 240n 0 100p
+meas tran clock_edge when v(div_clk)=$&half rise=25
+meas tran feedback_edge when v(fb)=$&half rise=1
+set run = $curplot
+setplot const
+let feedback_delay = {$run}.feedback_edge - {$run}.clock_edge
+destroy $run
+let feedback_delay_ps = feedback_delay*1e12
+echo "feedback_delay_ps = $&feedback_delay_ps"
+if feedback_delay < 0 | feedback_delay > period
+  echo "error: the divider's first output edge is not the 25th clock edge's"
+  quit 1
+end
+
 * CLOSING
 * The last trial is repeated up to the release, so its edges stand for this
 * run's. The divider leaves reset halfway between two VCO edges, and its
-* first output edge comes N + 1 edges later, about 0.24 ns after the clock
-* edge at div_clk (dfrbpq clock to output and buf_2, measured at typical).
-* The reference is shifted so that its edge meets that first feedback edge,
-* and the PFD leaves reset 50 ns before it, away from both inputs' edges.
+* first output edge comes N + 1 edges later, by the delay found above. The
+* reference is shifted so that its edge meets that first feedback edge, and
+* the PFD leaves reset 50 ns before it, away from both inputs' edges.
 let release = edge_found + period/2
-let first_feedback = edge_found + 17*period + 240p
+let first_feedback = edge_found + 17*period + feedback_delay
 let ref_lag = ref_found - ref_delay_trial
 let shift = first_feedback - ref_lag
 let new_ref_delay = shift - 100n*floor((shift - 5n)/100n)
