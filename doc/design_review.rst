@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits. The table keeps each finding,
 its severity, the fix taken into the design and the test or run that shows the
-fix. A run marked *not yet run* belongs to a part that is still on the pending
-list (``signoff/pending``).
+fix. A run marked *not yet run* belongs to a part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -302,18 +301,119 @@ doc/long_runs.md and the README.
    * - 28
      - CI's 90 minutes did not add up with 14 minute ``vco_bands`` runs.
      - serious
-     - ``vco_bands`` brought to about 5 minutes, the circuit fault aimed at
-       ``cp_amp_loop``, CI's sum of measured CPU minutes kept in the README.
+     - ``vco_bands`` loads the core with only the divider cells its clock
+       reaches, the circuit faults are aimed at ``cp_amp_loop`` (Miller
+       capacitor) and at the model bench, whose draws stop at their first
+       failing N, and CI's sum of measured CPU minutes is kept in the README.
      - The README's sum and the wall time of ``.ci/run``
    * - 29
      - A late but legal lock at slow would run past the time-out.
      - serious
-     - The time-out (90 minutes) is sized from the slow corner's longest
-       legal run, about 58 minutes at the measured slow rate.
-     - The slow ``pll_lock`` run timed in the README
+     - The time-out is sized from the longest legal run (window ending
+       15 us after en) at the slowest rate measured in CI, with the figures
+       beside it in the configuration's comment.
+     - The ``pll_lock`` runs timed in the README
    * - 30
      - A ``pll_locked`` sample allowed 5 us after closing cannot finish in 20
        minutes.
      - serious
      - At most 3.5 us after closing.
      - phase_offset_mismatch in CI
+   * - 31
+     - The modulus crossed from the reference domain to fb at nearly zero
+       phase, so the first new modulus could be sampled while it changed and
+       load 0 or 31, and in steady modulation moduli were taken twice or
+       skipped.
+     - serious
+     - The modulator and its output register run on the falling reference
+       edge, more than 30 ns from every fb edge.
+     - *not yet run*: the spread-spectrum mode is not built yet
+   * - 32
+     - The temperature room was computed about 0.6 V, while a lock within
+       half a band step of mid-rail may have only 0.05 to 0.1 V to the
+       window's edge at the supply ends.
+     - serious
+     - The drift room is measured as a temperature change at ss and ff at
+       both supply ends, for the band that the search picks there, at least
+       62.5 C.
+     - *not yet run*: the drift figures of ``vco_bands`` are not built yet
+   * - 33
+     - The V-to-I is not the main cause of the drift. With vctrl at 0 V the
+       ring still runs 15% faster at 85 C than at -40 C at slow.
+     - serious
+     - The ring's drift at fixed current is measured first and sets the
+       starving reference's temperature coefficient.
+     - *not yet run*, as row 32
+   * - 34
+     - The CPU budgets could not be met at 347 to 395 s a simulated
+       microsecond, model_agreement took about an hour, and the new benches
+       were missing from the sum.
+     - serious
+     - pll_lock 60 and model_agreement 55 minutes, with the levers tried one
+       at a time and each recorded (doc/failures/pll_lock_cpu_time.md), every
+       bench in the README's sum, and both configurations started together.
+     - The README's CPU table and the wall time of ``.ci/run``
+   * - 35
+     - A fixed-modulus transistor target of 0.02% over 16 periods is
+       unreachable in the spread-spectrum mode.
+     - serious
+     - Each window's VCO count is judged against the moduli issued for it,
+       within 2 cycles.
+     - *not yet run*, as row 31
+   * - 36
+     - The down-spread's modulus range and the pump text were stated wrongly.
+     - minor
+     - Both texts corrected in the plan.
+     - *not yet run*, as row 31
+   * - 37
+     - A peak reduction of 7 dB holds only for N of 12 or more.
+     - minor
+     - The target is at N = 16, with a table over N.
+     - *not yet run*, as row 31
+   * - 38
+     - A supply-step bench built on ``pll_locked`` has no lock flag.
+     - minor
+     - The whole-loop step runs with its logic as a make target, and CI holds
+       the supply sensitivity figure.
+     - *not yet run*, as row 32
+   * - 39
+     - A drift bench needs two temperatures in one run and must find the
+       search's band itself.
+     - minor
+     - The way of changing temperature is shown to move the models first, and
+       the band is found by the search rule in the same run.
+     - *not yet run*, as row 32
+   * - 40
+     - A tolerance of +/-3 cycles on each window passes a steady frequency
+       error of up to 2.3% at N = 16.
+     - minor
+     - A running sum of count less moduli drops lock when it leaves +/-3.
+     - *not yet run*, as row 31
+   * - 41
+     - Window gating and a prescaled watchdog alone reach about 150 uA of
+       logic, not 85.
+     - minor
+     - Target at most 150 uA, aiming at 100, with the power method checked
+       against ngspice on one flop.
+     - *not yet run*: the logic's current still comes from the flow's
+       report alone
+   * - 42
+     - The pump amplifier's target was a DC figure, while a one-sided pulse
+       carries about 140 fC onto the dump node.
+     - minor
+     - The dump excursion under one-sided pulses is a figure of
+       ``cp_amp_loop``, and the amplifier's current is budgeted for its
+       output stage.
+     - *not yet run*: the pump amplifier's output stage is not redesigned yet
+   * - 43
+     - After a watchdog restart or a mode stop while the divider is reset,
+       n_div stays at a modulated value.
+     - minor
+     - div_rst_n returns the modulus to N.
+     - *not yet run*, as row 31
+   * - 44
+     - A spread fitted per DAC bit from eight samples is known only to within
+       0.7 to 1.8 times its value.
+     - minor
+     - One unit spread is fitted across every bit and scaled by 1/sqrt(2^k).
+     - *not yet run*: the model's draws still scale each band step

@@ -12,7 +12,7 @@ commit of its deck and the machine's load while it ran.
 |---|---|---|---|---|---|
 | pll_lock inside .ci/run (time-out 240 minutes then) | bdf1480 | 05:54 | tt, slow, fast | still running after about 3.25 hours of CPU each when the machine's session ended; no figure | over 11,700 s each, 8 runs on 8 cores |
 | signoff sim pll_lock (xtrtol 7, no step cap, since reverted) | d0521a3 with the xtrtol line of 935bf07 | 14:04 | tt | stopped with a step too small at 6.39 us after the band search (doc/failures/pll_lock_cpu_time.md); no figure | 50 min, with up to 12 runs on 8 cores |
-| the same, slow and fast | d0521a3 with the xtrtol line of 935bf07 | 14:34 | slow, fast | stopped by hand after 23 minutes of CPU to free the cores for CI; no figure | 23 min each |
+| the same, slow and fast | d0521a3 with the xtrtol line of 935bf07 | 14:34 | slow, fast | killed after 23 minutes of CPU to free the cores for CI; no figure | 23 min each |
 | signoff sim pll_locked --samples 0 (no mismatch) | d0521a3 | 14:16 | tt | spo_ps = 131.17, vctrl_v = 0.5545; the ten mismatch samples were not run | 60 min, with up to 12 runs on 8 cores |
 
 ## Runs of 2026-12-25 (KLU, xtrtol 7, 100 ps step cap, run ends 0.2 us after the figure window)
@@ -67,8 +67,9 @@ where band 0 reads 87.7 MHz at vctrl 0.35 V against the limit of 80 MHz.
 A current-starved stage's frequency goes roughly as its current over its
 load times its swing, so the same floor and V-to-I currents run faster at
 the low supply, and the fast, hot V-to-I already conducts well at 0.35 V.
-The floor sets 69.4 MHz there with vctrl at 0 V. The miss is not mended
-yet and stands in signoff/pending (band_low_ff_hot_low).
+The floor sets 69.4 MHz there with vctrl at 0 V. The 3.3 uA floor
+reference mended it later (doc/failures/band_low_low_supply.md and the
+crossings on the extracted core below).
 
 ## pll_locked, 2026-12-25
 
@@ -141,7 +142,7 @@ open-loop point (band 5, 0.454 V) and closed the loop, but its mean phase
 still moved 14.5 ps between the last two windows at 3.5 us after closing,
 against the 5 ps that counts as settled, so it printed no spo_ps. The cause
 was not looked into. The crossings are outside CI and no row judges them;
-pending row corner_crossings keeps this one.
+pending row crossing_tt_bcs_settling keeps this one.
 
 ## The drawn core, 2026-12-25
 
@@ -237,7 +238,7 @@ runs of 13:54 to 14:13 UTC in the bench's development), and the model's
 sweep of 201 x 13 calibrations about 2 to 3 minutes more.
 
 The planted fault dac_unit_half (the DAC unit's mirror at half its width)
-was run by hand on a patched copy of the tree: at tt (14:16 UTC)
+was run with `signoff sim` on a patched copy of the tree: at tt (14:16 UTC)
 calibration_failures was 1 with every other model row met, and at slow
 (14:28 UTC) calibration_failures was 199, vctrl_max_v 0.925 V and three of
 the thirteen N did not lock within 16 us. An earlier slow run of the same
@@ -247,7 +248,7 @@ the slowest band found.
 
 ## model_agreement, 2026-12-25
 
-`make model_agreement` (sweeps/model_agreement.toml), one run, on a copy of
+`make model_agreement` (then through a configuration of its own, since removed), one run, on a copy of
 the tree outside the repository so that edits made meanwhile did not reach
 it.
 

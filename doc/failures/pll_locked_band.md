@@ -26,3 +26,20 @@ that band, as calibration would pick another band at that corner. The slow
 run then went from band 4 (36 MHz low at 0.64 V) to band 7 (4.7 MHz low).
 band_code still follows the band that pll_lock picks at typical whenever
 the VCO or its DAC changes, so that the mismatch samples start there.
+
+## Search rule in the run
+
+A band typed in from an earlier run goes stale with every change of the VCO
+or its bias, and the mismatch samples all started in the nominal band. The
+deck now finds its band as calibration does: with vctrl at mid-rail it sets
+each band bit from bit 3 down, clears it where the VCO runs above 160 MHz,
+and keeps band k or k+1, whichever is nearer 160 MHz (k on a tie). Each
+band trial times 8 VCO periods. The vctrl search then starts from the kept
+band's trial at mid-rail with a 50 mV step, so its slope is measured rather
+than assumed, and goes on by secant steps. A probe run at the found vctrl
+releases the divider and measures the delay from the clock edge to its
+first output edge (253 ps at typical), which places the reference edge at
+closing. At typical the search kept band 5 at 0.523 V in six trials, as
+pll_lock's calibration does, and the sample settled with spo_ps 32.8
+(signoff sim at 23:46 UTC on 2026-12-25, 934 s of analysis time beside
+seven other runs).
