@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import run_post as post_figures
 from bad_files import spoil
 from shale_lock.measure import (MeasureError, band_ends, band_overlap, band_step_max, control_gain,
                                 crossings, figure_window_end, first_crossing, first_period,
@@ -433,19 +433,10 @@ def test_band_overlap_rejects_wrong_length(count):
 # POST SCRIPTS
 
 def run_post(script, run_dir, vdd="1.2", logic_power="logic_idd_ua = 95.5\n"):
-    env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
     power = Path(run_dir) / "logic_power.txt"
     if logic_power is not None:
         power.write_text(logic_power)
-    env["SHALE_LOCK_LOGIC_POWER"] = str(power)
-    result = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return post_figures(script, run_dir, vdd, extra_env={"SHALE_LOCK_LOGIC_POWER": str(power)})
 
 
 EN_RISE = 0.5e-6

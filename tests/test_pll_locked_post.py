@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import run_post as post_figures
 from bad_files import spoil
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,15 +72,7 @@ def windows(previous, last, before=2e-9):
 
 
 def run_post(run_dir, vdd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
-    result = subprocess.run([sys.executable, "benches/pll_locked_post.py"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return post_figures("pll_locked_post.py", run_dir, vdd)
 
 
 def window_file(tmp_path):

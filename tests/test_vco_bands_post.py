@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bad_files import run_post as post_figures
 from bad_files import spoil
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,15 +120,7 @@ def write_run(run_dir, core=False, slot_edit=None):
 
 
 def run_post(run_dir, vdd="1.2", core=False):
-    env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
-    command = [sys.executable, "benches/vco_bands_post.py"] + (["core"] if core else [])
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return post_figures("vco_bands_post.py", run_dir, vdd, args=["core"] if core else [])
 
 
 # FIGURES
