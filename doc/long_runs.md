@@ -268,3 +268,50 @@ at hand, and the deck now uses it.
 |---|---|---|---|---|
 | 16:21 | chain copy | 13.29, 17.80, 12.43 ps | 12.41, 12.55, 11.82 ps | 4.76, 12.63, 3.85 ps |
 | 17:06 | bias block | 12.70, 17.59, 11.98 ps | 11.77, 12.25, 11.34 ps | 4.76, 12.63, 3.85 ps |
+
+## Whole-loop levers, 2026-12-26
+
+pll_lock of the tree at 950adde, with the two-stage n sampling of 1904da0
+from the gear runs on, run with `signoff sim` through scratch configurations
+that include signoff/shale_lock.toml and change only the integration method
+in a copy of benches/pll_lock.sp. Each set of three ran beside up to seven
+other ngspice runs on 8 cores. doc/failures/pll_lock_cpu_time.md weighs
+them.
+
+| Settings | Started (UTC) | Corner | band_code | lock_time_us | vctrl_v | spo_ps | ripple_mv | idd_ua | Analysis time |
+|---|---|---|---|---|---|---|---|---|---|
+| trapezoidal | 23:40 (2026-12-25) | tt | 5 | 9.71 | 0.5149 | 21.53 | 4.61 | 547.9 | 2,792 s |
+| | | slow | 9 | 8.81 | 0.5003 | 38.69 | 10.46 | 516.9 | 2,490 s |
+| | | fast | 4 | 7.91 | 0.6873 | 60.14 | 5.28 | 620.1 | 2,541 s |
+| trapezoidal, xmu 0.45 | 00:29 | tt | 5 | 9.71 | 0.5060 | 32.55 | 6.49 | 547.5 | 2,682 s |
+| | | slow | 9 | 9.71 | 0.4854 | 90.82 | 9.09 | 517.3 | 2,509 s |
+| | | fast | 4 | 7.91 | 0.6796 | 61.84 | 5.85 | 619.9 | 2,391 s |
+| gear (the deck as committed) | 00:29 | tt | 5 | 9.71 | 0.5223 | 33.90 | 5.11 | 544.7 | 3,404 s |
+| | | slow | 9 | 9.71 | 0.5029 | 19.13 | 6.04 | 515.5 | 3,181 s |
+| | | fast | 4 | 8.81 | 0.6946 | 51.98 | 4.36 | 610.8 | 3,407 s |
+
+idd_ua adds the logic's 254.66 uA from the flow of the two-stage n sampling
+in every row. The gear runs gave the same figures as the .ci/run of ac04dab
+to the printed digits, so the new n sampling leaves the lock untouched.
+
+## pll_locked with the search rule, 2026-12-26
+
+`signoff sim signoff/shale_lock.toml pll_locked --corner tt --samples 0`,
+no mismatch, with the band search of b4cbe76:
+
+| Started (UTC) | Settings | Band, open-loop vctrl | Trials | Feedback delay | spo_ps | vctrl_v | Settled after closing | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| 23:46 (2026-12-25) | gear | 5, 0.5232 V | 6 | 253 ps | 32.82 | 0.5219 | 3.0 us | 934 s |
+| 00:40 | trapezoidal, xmu 0.45 | 5, 0.5049 V | 7 | 279 ps | 54.05 | 0.5053 | 1.6 us | 397 s |
+
+An earlier trapezoidal run without damping (started 00:18) was stopped
+after 10 minutes, once the pll_lock runs had shown that method out.
+
+## model_agreement inside signoff, 2026-12-26
+
+`signoff sim signoff/shale_lock.toml model_agreement --corner tt`, started
+at 01:16 UTC, was stopped 13 minutes in to free the machine for `.ci/run`,
+after its block runs (406 s), its model run (lock 8.81 us after en in band
+5, closing error +3.86%) and the start of its transistor run, which loaded
+the logic and found its operating point. It printed no figure; the
+`.ci/run` below gives it.
