@@ -79,9 +79,9 @@ pll_lock_corners: $(COSIM_LIB) $(GDS)
 pll_locked_samples: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_locked)
 
-# The model against pll_lock's deck at N = 16, typical, as signoff runs it
+# The model against pll_lock's deck at N = 16, typical, about an hour of one core
 model_agreement: $(COSIM_LIB) $(GDS) $(MODEL_DIR)/model_sweep.vvp
-	$(call SIM,signoff/shale_lock.toml model_agreement --corner tt)
+	$(call SIM,sweeps/model_agreement.toml model_agreement --corner tt)
 
 # DATASHEET
 # From the sign-off run in build/signoff; RUN names it, for example
