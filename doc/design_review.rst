@@ -352,7 +352,9 @@ doc/long_runs.md and the README.
      - pll_lock 60 and model_agreement 55 minutes, with the levers tried one
        at a time and each recorded (doc/failures/pll_lock_cpu_time.md), every
        bench in the README's sum, and both configurations started together.
-     - The README's CPU table and the wall time of ``.ci/run``
+     - The README's CPU table and the wall time of ``.ci/run``; none of
+       the three levers kept, and model_agreement outside ``.ci/run`` because
+       signoff starts it after every other bench (``signoff/pending``)
    * - 35
      - A fixed-modulus transistor target of 0.02% over 16 periods is
        unreachable in the spread-spectrum mode.

@@ -307,11 +307,24 @@ no mismatch, with the band search of b4cbe76:
 An earlier trapezoidal run without damping (started 00:18) was stopped
 after 10 minutes, once the pll_lock runs had shown that method out.
 
-## model_agreement inside signoff, 2026-12-26
+## model_agreement, 2026-12-26
 
-`signoff sim signoff/shale_lock.toml model_agreement --corner tt`, started
-at 01:16 UTC, was stopped 13 minutes in to free the machine for `.ci/run`,
-after its block runs (406 s), its model run (lock 8.81 us after en in band
-5, closing error +3.86%) and the start of its transistor run, which loaded
-the logic and found its operating point. It printed no figure; the
-`.ci/run` below gives it.
+`signoff sim signoff/shale_lock.toml model_agreement --corner tt`, with the
+bench then inside the macro's configuration, started at 01:16 UTC, was
+stopped 13 minutes in to free the machine for `.ci/run`, after its block
+runs (406 s), its model run (lock 8.81 us after en in band 5, closing error
++3.86%) and the start of its transistor run, which loaded the logic and
+found its operating point. It printed no figure.
+
+`.ci/run` on a clean clone of cc7f2a9, with model_agreement inside `signoff
+run`, started at 01:29 UTC and was stopped at 01:57: signoff had started
+pll_lock at the three corners and pll_locked samples 1 to 5, in the order of
+the locked rows, so model_agreement would have started about 45 minutes in
+(signoff/pending, shale_lock:spec:model_agreement).
+
+`make model_agreement` (sweeps/model_agreement.toml), started at 01:57 UTC
+beside the `.ci/run` of f5570e2, ended at 02:54 UTC after 57 minutes:
+lock_time_error_pct 9.27% (met, at most 20). The model locked 8.81 us after
+en in band 5 with a closing error of +3.86%, the transistors 9.71 us after
+en in band 5, one tracking window later. Block runs took 421 s of CPU and
+the transistor run 2,941 s of analysis time, beside the eight runs of CI.
