@@ -318,8 +318,8 @@ The faults run after every bench has finished:
 | fault miller_cap_slip | 1 | 0.0 | 0.0 |
 | all faults | 3 | | 15.3 |
 
-signoff/vco_core.toml ran on one core beside the macro's benches and ended
-in 5 minutes (5.2 minutes of band runs). In all CI spent about 532 minutes
+signoff/vco_core.toml ran with `-j 1` beside the macro's benches (signoff
+still ran two of its band runs at once) and ended in 5 minutes. In all CI spent about 532 minutes
 of one core. Set-up, build and tests took 2.6 minutes. The three pll_lock
 runs took 61 to 64 minutes (296 s of CPU a microsecond of the window's end
 at tt), against the plan's budget of 60, and set the length of the bench
