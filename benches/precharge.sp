@@ -65,6 +65,9 @@ cwire_nd3 nd3 0 8f
 cwire_nd4 nd4 0 8f
 cwire_hold hold 0 5f
 cwire_vc1 vc1 0 10f
+* The output buffer is left out: with it the operating point at slow fails
+* without rshunt, which this deck must not use (below). 10 fF, more than the
+* buffer's 1.5 fF input, stands in for it on the ring's output.
 cout vco_out 0 10f
 
 * The extracted core needs the pivot threshold that pll_locked uses

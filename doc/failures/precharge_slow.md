@@ -30,3 +30,9 @@ than 8 periods with a period to spare. The fix belongs to the hold switch:
 wider gates or a boosted gate drive at the low supply, and a divider trimmed
 to vdd/2. Both stay on the pending list (precharge_settling) until the hold
 switch is redesigned.
+
+The deck loads the ring's output with 10 fF rather than the output buffer.
+With the buffer in place the operating point at slow failed (timestep too
+small, run of 03:29 UTC on 2026-12-26), and the deck leaves out the 1e12 ohm
+node shunt that finds it elsewhere, because the shunt would set the filter's
+power-down level instead of the devices' leakage.
