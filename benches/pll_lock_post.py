@@ -83,12 +83,7 @@ def figures(run_dir, vdd):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"pll_lock_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
-
-    try:
+        run_dir, vdd = measure.signoff_run()
         result = figures(run_dir, vdd)
     except measure.MeasureError as error:
         sys.exit(f"pll_lock_post: {error}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -61,12 +60,7 @@ def figures(run_dir, vdd):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"pll_locked_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
-
-    try:
+        run_dir, vdd = measure.signoff_run()
         result = figures(run_dir, vdd)
     except measure.MeasureError as error:
         sys.exit(f"pll_locked_post: {error}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -95,7 +94,8 @@ def figures(run_dir, vdd, core=False):
         "stage_cap_min_ff": measure.least_capacitance(stages["capacitance"], STAGES) * 1e15,
         "startup_ns": startup * 1e9,
         "f_vctrl0_mhz": frequencies[zero] / 1e6,
-        "f_mid_mhz": frequencies[below] / 1e6,
+        "f_mid_mhz": measure.frequency_at(frequencies[below], slots["table_vctrl"][below], frequencies[above],
+                                          slots["table_vctrl"][above], level) / 1e6,
         "vco_core_ua": measure.window_mean(t, trace["i_core"], first, last) * 1e6,
         "out_buffer_ua": measure.window_mean(t, trace["i_buffer"], first, last) * 1e6,
         "bias_ua": measure.window_mean(t, trace["i_bias"], first, last) * 1e6,
@@ -110,12 +110,7 @@ def main(argv=None):
     if argv not in ([], ["core"]):
         sys.exit("usage: vco_bands_post.py [core]")
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"vco_bands_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
-
-    try:
+        run_dir, vdd = measure.signoff_run()
         result, bands = figures(run_dir, vdd, core=argv == ["core"])
     except measure.MeasureError as error:
         sys.exit(f"vco_bands_post: {error}")

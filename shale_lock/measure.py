@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,16 @@ EDGES = ("rise", "fall")
 
 class MeasureError(Exception):
     """A waveform file or a measurement that cannot give a valid figure."""
+
+
+# RUN SETTING
+
+def signoff_run(environment=os.environ):
+    """The run folder and supply that signoff gives a post script."""
+    try:
+        return Path(environment["SIGNOFF_DIR"]), float(environment["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})") from None
 
 
 # FILE READING
@@ -327,6 +338,11 @@ def control_gain(f_below, v_below, f_above, v_above):
     if not v_above > v_below:
         raise MeasureError(f"gain points at {v_below:.6g} and {v_above:.6g} V are not in order")
     return (f_above - f_below) / (v_above - v_below)
+
+
+def frequency_at(f_below, v_below, f_above, v_above, vctrl):
+    """A band's frequency at vctrl, on the line through two of its points."""
+    return f_below + control_gain(f_below, v_below, f_above, v_above) * (vctrl - v_below)
 
 
 def step_room(gain, step_max, room_v):

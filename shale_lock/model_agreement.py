@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pll_lock.sp"
 CALIB = ROOT / "spice" / "calib.spice"
 N = 16
-TAIL = "0.2u"  # run end after lock first rises
-TAIL_S = 0.2e-6
+TAIL_S = 0.2e-6  # run end after lock first rises
+TAIL = f"{TAIL_S * 1e6:g}u"
 NO_LOCK_END_S = 15.4e-6  # the deck's run end when lock never rises
 
 

@@ -8,10 +8,10 @@ import pytest
 
 from bad_files import run_post as post_figures
 from bad_files import spoil
-from shale_lock.measure import (MeasureError, band_ends, band_overlap, band_step_max, control_gain,
+from shale_lock.measure import (MeasureError, band_ends, band_overlap, band_step_max, control_gain, frequency_at,
                                 crossings, figure_window_end, first_crossing, first_period,
                                 least_capacitance, lock_time, mean_period, peak_to_peak, phase_offset,
-                                read_columns, slot_frequency, startup_time, step_room, transition_times,
+                                read_columns, signoff_run, slot_frequency, startup_time, step_room, transition_times,
                                 whole_periods, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -779,3 +779,19 @@ def test_transition_times_need_a_whole_pair_in_the_window():
         transition_times(t, v, VDD, 12e-9, 17.54e-9)
     with pytest.raises(MeasureError, match="no rise crossing"):
         transition_times(t, v, VDD, 45e-9, 49e-9)
+
+
+def test_frequency_at_mid_rail():
+    assert frequency_at(150e6, 0.55, 158e6, 0.65, 0.6) == pytest.approx(154e6)
+    assert frequency_at(150e6, 0.55, 158e6, 0.65, 0.55) == pytest.approx(150e6)
+    assert frequency_at(158e6, 0.55, 150e6, 0.65, 0.575) == pytest.approx(156e6)
+    with pytest.raises(MeasureError):
+        frequency_at(158e6, 0.65, 150e6, 0.55, 0.6)
+
+
+def test_signoff_run_setting(tmp_path):
+    assert signoff_run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08"}) == (tmp_path, 1.08)
+    for environment in ({"SIGNOFF_VDD": "1.2"}, {"SIGNOFF_DIR": str(tmp_path)},
+                        {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "high"}):
+        with pytest.raises(MeasureError, match="SIGNOFF_DIR and SIGNOFF_VDD"):
+            signoff_run(environment)

@@ -35,7 +35,7 @@ EXPECTED = {
     "stage_cap_min_ff": 30.3,
     "startup_ns": 27.5,
     "f_vctrl0_mhz": 45.0,
-    "f_mid_mhz": 150.0,
+    "f_mid_mhz": 154.0,  # halfway between the two gain slots, at vdd/2
     "vco_core_ua": CORE_UA,
     "out_buffer_ua": BUFFER_UA,
     "bias_ua": BIAS_UA,

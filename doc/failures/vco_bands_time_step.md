@@ -122,3 +122,8 @@ and out_buffer_ua by 0.22% (94.182844 to 94.387506 uA), because the post
 script averages over the exact three periods between their edges, while the
 previous deck dropped the two partial time steps at the window's ends, which
 fall on clk_out's edges where the buffer draws its peak current.
+
+f_mid_mhz in the tables above is the code 8 frequency 50 mV below mid-rail,
+as the deck computed it then. The post script now interpolates it at
+mid-rail from the two gain slots (shale_lock/measure.frequency_at), so later
+runs print a figure about half a gain step higher.
