@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 GDS := build/gds/vco_core.gds
 
-.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings precharge
+.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings precharge temperature_step
 
 all: $(COSIM_LIB) $(GDS) model flow
 
@@ -102,6 +102,9 @@ datasheet: $(GDS)
 # Filter settling from power-down, at every corner
 precharge: $(GDS)
 	$(call SIM,sweeps/precharge.toml precharge -j 1)
+
+temperature_step:
+	$(call SIM,sweeps/temperature_step.toml temperature_step --corner slow -j 1)
 
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out; `make -j5 crossings` runs the five at once

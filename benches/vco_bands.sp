@@ -1,7 +1,7 @@
-VCO band table, 16 codes at vctrl 0.35 and 0.85 V
+VCO band table, 16 codes at vctrl 0.35 and 0.85 V, with drift and supply at the locked point
 
 * SUPPLY AND AMMETERS
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
 vground vss 0 0
 vmeasbias vdd vdd_bias 0
 vmeascore vdd vdd_core 0
@@ -53,6 +53,21 @@ xupdiode icp_up icp_up vdd vdd sg13_lv_pmos w=2u l=2u ; the pump's UP diode
 xdndiode icp_dn icp_dn vss vss sg13_lv_nmos w=1u l=2u ; the pump's DN diode
 xampdiode iamp iamp vss vss sg13_lv_nmos w=2u l=1u ; the pump amplifier's bias diode
 
+* TEMPERATURE AND MISMATCH PROBE
+* Two equal diodes at 1 uA. Their voltage shows that each temperature step
+* moves the models, and they differ only in a mismatch sample.
+iproba 0 proba 1u
+iprobb 0 probb 1u
+xproba proba proba vss vss sg13_lv_nmos w=1u l=1u
+xprobb probb probb vss vss sg13_lv_nmos w=1u l=1u
+btemp tcircuit 0 v=temper
+rtemp tcircuit 0 1meg
+
+* RING START
+* Zero in the band table. The drift runs start with en high from the ring's
+* trip point, and this pulse tips it into oscillation.
+ikick 0 xvco.r1 pwl(0 0 1 0)
+
 * RING NODE PROBES
 * Zero in the transient. The small-signal run drives one at a time to read
 * each stage node's capacitance.
@@ -73,14 +88,19 @@ iprobe5 0 xvco.r5 dc 0 ac 0
 set num_threads=1
 save v(vdd) v(en) v(ibias) v(clk_out) i(vmeascore) i(vmeasbuf) i(vmeasbias)
 save v(xvco.r1) v(xvco.r2) v(xvco.r3) v(xvco.r4) v(xvco.r5)
+save v(proba) v(probb) v(tcircuit)
 
 * SUPPLY AND STANDBY PIN FROM THE STOP STATE
 op
 let vsupply = v(vdd)
 let vstandby = v(ibias)
+let probesplit = abs(v(proba) - v(probb))
+let tnow = v(tcircuit)
 setplot const
 let vsup = op1.vsupply
 let vhalf = vsup/2
+let tcorner = op1.tnow
+let probe_split = op1.probesplit
 let ibias_standby_v = op1.vstandby
 print ibias_standby_v
 
@@ -208,6 +228,7 @@ alter @vctrl[pwl] = [ $pwlv ]
 * them by up to 1.3%, trapezoidal integration at 2e-4 by 3% through its
 * period jitter, and gear at 1e-3 read every band 1% slow and Kvco 6% high.
 tran 200p $&tstop
+set bandplot = $curplot
 rusage all
 
 * RECORDS FOR THE POST SCRIPT
@@ -237,5 +258,334 @@ setplot new
 let stage = vector(5)
 let capacitance = const.stagecap
 wrdata vco_bands_stages.txt capacitance
+* DRIFT AND SUPPLY
+* Only the nominal run measures them, because no mismatch row reads them. A
+* mismatch sample, told apart by the probe diodes, ends with the band table.
+* The deck picks the band and steps the temperature, and the post script
+* checks each choice against its own.
+setplot const
+let drift_run = probe_split lt 1e-7
+let target = 160e6
+let tlow = -40
+let thigh = 85
+let tend = tlow
+if abs(thigh - tcorner) gt abs(tcorner - tlow)
+  let tend = thigh
+end
+let steps = ceil(abs(tend - tcorner)/12.5)
+let tstep = (tend - tcorner)/steps
+let band = -1
+let vlock = 0
+let first = 0
+let final = 0
+let runs = 0
+if drift_run
+
+* Band ends of the table, one period a slot
+setplot $bandplot
+let fband = vector(35)
+let s = 0
+while s lt 35
+  let tfrom = const.slotstart[s]
+  let edgea = -1
+  let edgeb = -1
+  meas tran edgea when v(clk_out)=$&const.vhalf rise=1 from=$&tfrom > /dev/null
+  meas tran edgeb when v(clk_out)=$&const.vhalf rise=2 from=$&tfrom > /dev/null
+  if edgea lt tfrom
+    echo Error: band table slot $&s holds no rising edge
+  end
+  if edgeb gt const.slotend[s]
+    echo Error: band table slot $&s holds no whole period
+  end
+  let fband[s] = 1/(edgeb - edgea)
+  let s = s + 1
+end
+setplot const
+let fband = {$bandplot}.fband
+
+* Codes whose span holds the target, and one either side
+let lowest = -1
+let highest = -1
+let code = 0
+while code lt 16
+  if fband[code] le target
+    if fband[31 - code] ge target
+      if lowest lt 0
+        let lowest = code
+      end
+      let highest = code
+    end
+  end
+  let code = code + 1
+end
+if lowest lt 0
+  echo Error: no band spans 160 MHz between 0.35 and 0.85 V
+end
+let first = lowest - 1
+if first lt 0
+  let first = 0
+end
+let final = highest + 1
+if final gt 15
+  let final = 15
+end
+
+* Runs
+* Stage 0 counts the codes at mid-rail, stage 1 reads the picked band at
+* 0.35 and 0.85 V and the locked point at three supplies, stage 2 repeats
+* the band ends one temperature step further each run, and stage 3 reads
+* the floor alone at the far end when the stepping stopped before it.
+let bcode = vector(16)
+let bvin = vector(16)
+let bvdd = vector(16)
+let bper = vector(16)
+let bfest = vector(16)
+let bsettle = vector(16)
+let bstart = vector(16)
+let bstop = vector(16)
+let bfreq = vector(16)
+let stage = 0
+let k = 0
+while stage lt 4
+  let runs = runs + 1
+  let count = 0
+  let btemp = tcorner
+  if stage eq 0
+    let code = first
+    while code le final
+      let bcode[count] = code
+      let bvin[count] = vhalf
+      let bvdd[count] = vsup
+      let bper[count] = 1
+      let bfest[count] = 0.9*fband[code]
+      let bsettle[count] = 12n
+      let count = count + 1
+      let code = code + 1
+    end
+  end
+  if stage eq 1
+    let bcode[0] = band
+    let bvin[0] = 0.35
+    let bfest[0] = 0.8*fband[band]
+    let bcode[1] = band
+    let bvin[1] = 0.85
+    let bfest[1] = 0.8*fband[31 - band]
+    let bvdd[0] = vsup
+    let bvdd[1] = vsup
+    let bper[0] = 1
+    let bper[1] = 1
+    let bsettle[0] = 12n
+    let bsettle[1] = 12n
+    let point = 2
+    while point lt 5
+      let bcode[point] = band
+      let bvin[point] = vlock
+      let bvdd[point] = vsup
+      let bper[point] = 3
+      let bfest[point] = 0.9*target
+      let bsettle[point] = 25n
+      let point = point + 1
+    end
+    let bvdd[3] = vsup - 0.05
+    let bvdd[4] = vsup + 0.05
+    let count = 5
+  end
+  if stage eq 2
+    let btemp = tcorner + k*tstep
+    let bcode[0] = band
+    let bvin[0] = 0.35
+    let bfest[0] = 0.75*fband[band]
+    let bcode[1] = band
+    let bvin[1] = 0.85
+    let bfest[1] = 0.75*fband[31 - band]
+    let bvdd[0] = vsup
+    let bvdd[1] = vsup
+    let bper[0] = 1
+    let bper[1] = 1
+    let bsettle[0] = 12n
+    let bsettle[1] = 12n
+    let count = 2
+    if k eq steps
+      let bcode[2] = 0
+      let bvin[2] = 0
+      let bvdd[2] = vsup
+      let bper[2] = 1
+      let bfest[2] = 0.7*fband[34]
+      let bsettle[2] = 12n
+      let count = 3
+    end
+  end
+  if stage eq 3
+    let btemp = tend
+    let bcode[0] = 0
+    let bvin[0] = 0
+    let bvdd[0] = vsup
+    let bper[0] = 1
+    let bfest[0] = 0.7*fband[34]
+    let bsettle[0] = 12n
+    let count = 1
+  end
+
+  * Schedule, the first slot after the start kick
+  let s = 0
+  let tnow = 0
+  while s lt count
+    let code = bcode[s]
+    let bit0 = vsup*(code - 2*floor(code/2))
+    let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
+    let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
+    let bit3 = vsup*floor(code/8)
+    let vin = bvin[s]
+    let vsource = bvdd[s]
+    if s eq 0
+      set pwl0 = ( 0 $&bit0 )
+      set pwl1 = ( 0 $&bit1 )
+      set pwl2 = ( 0 $&bit2 )
+      set pwl3 = ( 0 $&bit3 )
+      set pwlv = ( 0 $&vin )
+      set pwls = ( 0 $&vsource )
+      let bstart[s] = 25n
+    else
+      let tbegin = tnow + 1n
+      set pwl0 = ( $pwl0 $&tnow $&bit0prev $&tbegin $&bit0 )
+      set pwl1 = ( $pwl1 $&tnow $&bit1prev $&tbegin $&bit1 )
+      set pwl2 = ( $pwl2 $&tnow $&bit2prev $&tbegin $&bit2 )
+      set pwl3 = ( $pwl3 $&tnow $&bit3prev $&tbegin $&bit3 )
+      set pwlv = ( $pwlv $&tnow $&vinprev $&tbegin $&vin )
+      set pwls = ( $pwls $&tnow $&vsourceprev $&tbegin $&vsource )
+      let bstart[s] = tnow + bsettle[s]
+    end
+    let tnow = bstart[s] + (bper[s] + 1.2)/bfest[s]
+    let bstop[s] = tnow
+    let bit0prev = bit0
+    let bit1prev = bit1
+    let bit2prev = bit2
+    let bit3prev = bit3
+    let vinprev = vin
+    let vsourceprev = vsource
+    let s = s + 1
+  end
+  alter @vband0[pwl] = [ $pwl0 ]
+  alter @vband1[pwl] = [ $pwl1 ]
+  alter @vband2[pwl] = [ $pwl2 ]
+  alter @vband3[pwl] = [ $pwl3 ]
+  alter @vctrl[pwl] = [ $pwlv ]
+  alter @vsupply[pwl] = [ $pwls ]
+  alter @ven[pwl] = [ 0 $&vsup 1 $&vsup ]
+  alter @ikick[pwl] = [ 0 0 1n 0 1.2n 20u 1.5n 0 ]
+  option temp=$&btemp
+  tran 200p $&tnow
+
+  * Whole periods of every slot
+  set runplot = $curplot
+  let freqs = vector(16)
+  let s = 0
+  while s lt count
+    let tfrom = const.bstart[s]
+    let edgea = -1
+    let edgeb = -1
+    meas tran edgea when v(clk_out)=$&const.vhalf rise=1 from=$&tfrom > /dev/null
+    if const.bper[s] eq 3
+      meas tran edgeb when v(clk_out)=$&const.vhalf rise=4 from=$&tfrom > /dev/null
+    else
+      meas tran edgeb when v(clk_out)=$&const.vhalf rise=2 from=$&tfrom > /dev/null
+    end
+    if edgea lt tfrom
+      echo Error: drift run $&const.runs slot $&s holds no rising edge
+    end
+    if edgeb gt const.bstop[s]
+      echo Error: drift run $&const.runs slot $&s holds no whole period
+    end
+    let freqs[s] = const.bper[s]/(edgeb - edgea)
+    let s = s + 1
+  end
+  setplot const
+  let bfreq = {$runplot}.freqs
+  setplot $runplot
+
+  * Records of the run
+  let out = v(clk_out)
+  let probe = v(proba)
+  let temperature = v(tcircuit)
+  set numdgt=10
+  set wr_singlescale
+  set wr_vecnames
+  wrdata vco_bands_drift{$&const.runs}.txt out probe temperature
+  setplot new
+  let slot = vector(const.count)
+  let table_stage = vector(const.count)
+  let table_code = vector(const.count)
+  let table_vctrl = vector(const.count)
+  let table_vdd = vector(const.count)
+  let table_start = vector(const.count)
+  let table_stop = vector(const.count)
+  let table_periods = vector(const.count)
+  let s = 0
+  while s lt const.count
+    let table_stage[s] = const.stage
+    let table_code[s] = const.bcode[s]
+    let table_vctrl[s] = const.bvin[s]
+    let table_vdd[s] = const.bvdd[s]
+    let table_start[s] = const.bstart[s]
+    let table_stop[s] = const.bstop[s]
+    let table_periods[s] = const.bper[s]
+    let s = s + 1
+  end
+  wrdata vco_bands_drift{$&const.runs}_slots.txt table_stage table_code table_vctrl table_vdd table_start table_stop table_periods
+  setplot const
+
+  * Next run
+  if stage eq 0
+    * nearest the target at mid-rail, the lower code on a tie
+    let s = 0
+    let distance = 1e12
+    while s lt count
+      if abs(bfreq[s] - target) lt distance
+        let distance = abs(bfreq[s] - target)
+        let band = bcode[s]
+        let fmid = bfreq[s]
+      end
+      let s = s + 1
+    end
+    if fmid ge target
+      let vlock = 0.35 + (target - fband[band])*(vhalf - 0.35)/(fmid - fband[band])
+    else
+      let vlock = vhalf + (target - fmid)*(0.85 - vhalf)/(fband[31 - band] - fmid)
+    end
+    let stage = 1
+  else
+    let reach = (bfreq[0] le target) and (bfreq[1] ge target)
+    if stage eq 3
+      let stage = 4
+    else
+      if k eq steps
+        let stage = 4
+      else
+        if reach
+          let stage = 2
+          let k = k + 1
+        else
+          let stage = 3
+        end
+      end
+    end
+  end
+end
+end
+
+* Summary of the drift runs
+setplot new
+let summary = vector(1)
+let drift_band = const.band
+let drift_vlock = const.vlock
+let drift_first = const.first
+let drift_final = const.final
+let drift_runs = const.runs
+let drift_measured = const.drift_run
+let drift_probe_split = const.probe_split
+let drift_corner = const.tcorner
+let drift_end = const.tend
+let drift_steps = const.steps
+wrdata vco_bands_drift.txt drift_measured drift_probe_split drift_band drift_vlock drift_first drift_final drift_runs drift_corner drift_end drift_steps
 .endc
 .end

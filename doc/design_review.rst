@@ -336,14 +336,18 @@ doc/long_runs.md and the README.
      - The drift room is measured as a temperature change at ss and ff at
        both supply ends, for the band that the search picks there, at least
        62.5 C.
-     - *not yet run*: the drift figures of ``vco_bands`` are not built yet
+     - ``vco_bands`` drift_room_c at tt, slow and fast, row drift_room at
+       slow and fast (25 C at slow in the runs of 05:36 UTC on 2026-12-26,
+       missed and pending); the other supply ends of ss and ff are *not
+       yet run* (``make crossings``)
    * - 33
      - The V-to-I is not the main cause of the drift. With vctrl at 0 V the
        ring still runs 15% faster at 85 C than at -40 C at slow.
      - serious
      - The ring's drift at fixed current is measured first and sets the
        starving reference's temperature coefficient.
-     - *not yet run*, as row 32
+     - ``vco_bands`` ring_drift_pct (+15.4% at slow from -40 to 85 C, same
+       runs); the starving reference is *not yet redesigned*
    * - 34
      - The CPU budgets could not be met at 347 to 395 s a simulated
        microsecond, model_agreement took about an hour, and the new benches
@@ -377,14 +381,17 @@ doc/long_runs.md and the README.
      - minor
      - The whole-loop step runs with its logic as a make target, and CI holds
        the supply sensitivity figure.
-     - *not yet run*, as row 32
+     - ``vco_bands`` supply_mhz_per_v and row supply_sensitivity in CI
+       (missed and pending); the whole-loop step is *not yet run*
    * - 39
      - A drift bench needs two temperatures in one run and must find the
        search's band itself.
      - minor
      - The way of changing temperature is shown to move the models first, and
        the band is found by the search rule in the same run.
-     - *not yet run*, as row 32
+     - ``make temperature_step`` (doc/long_runs.md), the probe diode that
+       every drift run of ``vco_bands`` writes, and the search rule in
+       ``shale_lock/measure.py`` with its tests
    * - 40
      - A tolerance of +/-3 cycles on each window passes a steady frequency
        error of up to 2.3% at N = 16.

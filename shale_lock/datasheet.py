@@ -414,6 +414,28 @@ def render(label, root, signoff, noise_folder=None, noise_label=None):
         out.append(f"The routed logic draws {number(logic_ua)} uA at 160 MHz, typical "
                    f"(logic_flow, the flow's power report of the routed logic).\n")
 
+    out.append("## Drift and supply after calibration\n")
+    out.append("Calibration picks the band once, at enable. The drift room is the temperature change from "
+               "the corner toward the far end of -40 to 85 C over which that band still reaches 160 MHz with "
+               "vctrl inside 0.35 to 0.85 V, found in steps of at most 12.5 C. Beyond it vctrl leaves the "
+               "range over which the loop is specified, so a system that warms or cools by more than the "
+               "drift room after enable drops en and raises it again, which recalibrates. The supply "
+               "sensitivity is the clock's change per volt for a supply 50 mV either side of the corner's, "
+               "at the locked band and vctrl.\n")
+    bands = bench_runs(folder, "vco_bands")
+    if any("drift_room_c" in bands.get(corner, {}) for corner in corners):
+        out.append(f"From vco_bands in the {label} (schematic with the core extracted):\n")
+        out.append(table(["Figure", "Unit"] + corners, [
+            ["Band picked for 160 MHz", ""] + per_corner(bands, corners, "drift_band"),
+            ["vctrl at 160 MHz", "V"] + per_corner(bands, corners, "drift_vlock_v"),
+            ["Drift room", "C"] + per_corner(bands, corners, "drift_room_c"),
+            ["toward", "C"] + per_corner(bands, corners, "drift_end_c"),
+            ["Ring on the floor alone over that span", "%"] + per_corner(bands, corners, "ring_drift_pct"),
+            ["Clock change with supply", "MHz/V"] + per_corner(bands, corners, "supply_slope_mhz_per_v"),
+        ]) + "\n")
+    else:
+        out.append(f"vco_bands printed no drift figures in the {label}, so they are not measured.\n")
+
     out.append("## Period jitter (estimate)\n")
     out.append("ngspice has no periodic noise analysis, so the VCO's period jitter at the locked point "
                "(N = 16, 160 MHz) is an estimate: the noise of the starving current and of one ring stage "

@@ -351,6 +351,138 @@ def step_room(gain, step_max, room_v):
     return room, room - step_max
 
 
+# DRIFT AND SUPPLY
+
+def signoff_temperature(environment=os.environ):
+    """The corner temperature that signoff gives a post script, in C."""
+    try:
+        return float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_TEMP must be set ({error})") from None
+
+
+def search_band(f_mid, f_low, f_high, target, bands=16):
+    """The band that calibration's search picks for target, from band frequencies at mid-rail.
+
+    Bit by bit from the top, a bit stays set while the count is not over the
+    target. Band k+1 is then counted too, and the nearer of k and k+1 is kept,
+    k on a tie, except that band 15 has no k+1. f_mid maps a code to its
+    frequency at mid-rail. A code left out of it is decided from its band ends,
+    which raises where the target lies between them.
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.shape != (bands,) or f_high.shape != (bands,):
+        raise MeasureError(f"need {bands} band ends, got {f_low.shape} and {f_high.shape}")
+
+    def over(code):
+        if code in f_mid:
+            return f_mid[code] > target
+        if f_low[code] > target:
+            return True
+        if f_high[code] <= target:
+            return False
+        raise MeasureError(f"code {code} was not counted at mid-rail, and its span holds the target")
+
+    def distance(code):
+        if code not in f_mid:
+            raise MeasureError(f"code {code} was not counted at mid-rail, and the search compares it")
+        return abs(f_mid[code] - target)
+
+    kept = 0
+    for bit in reversed(range(bands.bit_length() - 1)):
+        trial = kept | (1 << bit)
+        if not over(trial):
+            kept = trial
+    if kept == bands - 1:
+        return kept
+    return kept if distance(kept) <= distance(kept + 1) else kept + 1
+
+
+def lock_vctrl(points, target):
+    """vctrl at which a band reaches target, on the lines through its (vctrl, frequency) points.
+
+    The points must rise in both vctrl and frequency, and hold the target.
+    """
+    points = sorted(points)
+    levels = np.array([level for level, _ in points])
+    frequencies = np.array([frequency for _, frequency in points])
+    if len(points) < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasureError(f"need two or more points at distinct vctrl, got {points}")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError(f"band frequencies {frequencies} do not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(f"{target:.6g} Hz lies outside the band's {frequencies[0]:.6g} to {frequencies[-1]:.6g} Hz")
+    return float(np.interp(target, frequencies, levels))
+
+
+def drift_plan(corner, low=-40.0, high=85.0, step_most=12.5):
+    """Far end of the temperature range from the corner, and the equal steps toward it.
+
+    Returns (end, steps, step), step signed and at most step_most in size.
+    """
+    if not low <= corner <= high:
+        raise MeasureError(f"corner at {corner:g} C lies outside {low:g} to {high:g} C")
+    end = high if high - corner > corner - low else low
+    steps = math.ceil(round(abs(end - corner) / step_most, 9))
+    if steps == 0:
+        raise MeasureError(f"corner at {corner:g} C leaves no span to step")
+    return end, steps, (end - corner) / steps
+
+
+def reachable(f_at_low, f_at_high, target):
+    """Whether a band spans target between its two ends of the control range."""
+    return f_at_low <= target <= f_at_high
+
+
+def drift_room(reach, step):
+    """Temperature change over which every step from the corner on still reaches the target.
+
+    reach[0] is the corner itself, reach[i] the step i away. The room ends at
+    the last of the leading steps that reach, so a corner that does not reach
+    has none.
+    """
+    if len(reach) == 0:
+        raise MeasureError("no temperature step was run")
+    held = 0
+    for index, ok in enumerate(reach):
+        if not ok:
+            break
+        held = index
+    if not reach[0]:
+        return 0.0
+    return held * abs(step)
+
+
+def relative_change_pct(before, after):
+    """Change from before to after, in percent of before."""
+    if not before > 0:
+        raise MeasureError(f"reference value {before:.6g} is not positive")
+    return 100 * (after / before - 1)
+
+
+def supply_slope(f_below, v_below, f_above, v_above):
+    """Frequency change over supply change, between a lower and a higher supply."""
+    if not v_above > v_below:
+        raise MeasureError(f"supply points at {v_below:.6g} and {v_above:.6g} V are not in order")
+    return (f_above - f_below) / (v_above - v_below)
+
+
+def temperature_moved(temperatures, voltages, least_mv_per_c=0.2):
+    """Check that a diode's voltage at fixed current fell as each run warmed and rose as it cooled.
+
+    A temperature change that did not reach the models leaves the voltage in
+    place, which raises.
+    """
+    for (t_a, v_a), (t_b, v_b) in zip(zip(temperatures, voltages), zip(temperatures[1:], voltages[1:])):
+        if abs(t_b - t_a) < 1e-9:
+            continue
+        slope = (v_b - v_a) / (t_b - t_a)
+        if not slope < -least_mv_per_c * 1e-3:
+            raise MeasureError(f"probe diode moved {1e3 * (v_b - v_a):.3f} mV from {t_a:g} to {t_b:g} C, "
+                               f"less than {least_mv_per_c} mV a degree the other way")
+
+
 def least_capacitance(capacitances, count):
     """Smallest of count node capacitances, each of which must be positive."""
     capacitances = np.asarray(capacitances, dtype=float)

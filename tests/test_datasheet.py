@@ -205,3 +205,17 @@ def test_band_table_reads_every_band(tmp_path):
         plots.read_band_table(short)
     with pytest.raises(plots.PlotError):
         plots.read_band_table(tmp_path / "missing.txt")
+
+
+def test_drift_figures_come_from_vco_bands(tmp_path):
+    _, text = generate(tmp_path)
+    assert "| Drift room | C | not measured | 37.50 | not measured |" in text
+    assert "| Clock change with supply | MHz/V | not measured | -41.20 | not measured |" in text
+    assert "| Band picked for 160 MHz |  | not measured | 9 | not measured |" in text
+
+
+def test_drift_without_vco_bands_is_not_measured(tmp_path):
+    signoff = copy_case(tmp_path)
+    shutil.rmtree(signoff / "shale_lock" / "spec" / "vco_bands")
+    _, text = generate(tmp_path, signoff=signoff)
+    assert f"vco_bands printed no drift figures in the {LABEL}" in text

@@ -8,6 +8,7 @@ import pytest
 
 from bad_files import run_post as post_figures
 from bad_files import spoil
+from shale_lock import measure
 from shale_lock.measure import (MeasureError, band_ends, band_overlap, band_step_max, control_gain, frequency_at,
                                 crossings, figure_window_end, first_crossing, first_period,
                                 least_capacitance, lock_time, mean_period, peak_to_peak, phase_offset,
@@ -795,3 +796,106 @@ def test_signoff_run_setting(tmp_path):
                         {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "high"}):
         with pytest.raises(MeasureError, match="SIGNOFF_DIR and SIGNOFF_VDD"):
             signoff_run(environment)
+
+
+# DRIFT AND SUPPLY
+
+BAND_LOW = (60 + 12 * np.arange(16)) * 1e6
+BAND_HIGH = (110 + 13 * np.arange(16)) * 1e6
+
+
+def mid_rail(codes, share=0.52):
+    return {code: BAND_LOW[code] + share * (BAND_HIGH[code] - BAND_LOW[code]) for code in codes}
+
+
+def test_search_keeps_the_nearer_of_k_and_k_plus_one():
+    assert measure.search_band(mid_rail(range(16)), BAND_LOW, BAND_HIGH, 160e6) == 6
+    assert measure.search_band(mid_rail(range(16), 0.62), BAND_LOW, BAND_HIGH, 160e6) == 5
+
+
+def test_search_keeps_k_on_a_tie():
+    counts = {5: 150e6, 6: 170e6}
+    assert measure.search_band(counts | mid_rail([3, 4, 7, 8, 9]), BAND_LOW, BAND_HIGH, 160e6) == 5
+
+
+def test_search_decides_far_codes_from_their_band_ends():
+    assert measure.search_band(mid_rail(range(3, 10)), BAND_LOW, BAND_HIGH, 160e6) == 6
+
+
+def test_search_at_either_end_of_the_bands():
+    assert measure.search_band(mid_rail(range(16)), BAND_LOW, BAND_HIGH, 400e6) == 15
+    assert measure.search_band(mid_rail(range(16)), BAND_LOW, BAND_HIGH, 10e6) == 0
+    assert measure.search_band(mid_rail(range(16)), BAND_LOW, BAND_HIGH, 93e6) == 1
+
+
+def test_search_that_needs_an_uncounted_code_raises():
+    with pytest.raises(measure.MeasureError, match="code 8"):
+        measure.search_band(mid_rail([3, 4, 5, 6]), BAND_LOW, BAND_HIGH, 160e6)
+
+
+def test_lock_vctrl_on_either_side_of_mid_rail():
+    points = [(0.35, 120e6), (0.6, 150e6), (0.85, 190e6)]
+    assert measure.lock_vctrl(points, 135e6) == pytest.approx(0.475)
+    assert measure.lock_vctrl(points, 160e6) == pytest.approx(0.6625)
+    assert measure.lock_vctrl(list(reversed(points)), 160e6) == pytest.approx(0.6625)
+
+
+@pytest.mark.parametrize("points", [[(0.35, 120e6), (0.6, 110e6), (0.85, 190e6)], [(0.35, 120e6)]])
+def test_lock_vctrl_needs_a_rising_band(points):
+    with pytest.raises(measure.MeasureError):
+        measure.lock_vctrl(points, 160e6)
+
+
+def test_lock_vctrl_outside_the_band_raises():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.lock_vctrl([(0.35, 120e6), (0.85, 150e6)], 160e6)
+
+
+@pytest.mark.parametrize("corner, plan", [(-40, (85, 10, 12.5)), (85, (-40, 10, -12.5)), (27, (-40, 6, -67 / 6))])
+def test_drift_plan_steps_toward_the_far_end(corner, plan):
+    end, steps, step = measure.drift_plan(corner)
+    assert (end, steps) == plan[:2]
+    assert step == pytest.approx(plan[2])
+
+
+def test_drift_plan_outside_the_range_raises():
+    with pytest.raises(measure.MeasureError):
+        measure.drift_plan(125)
+
+
+def test_drift_room_ends_at_the_last_leading_step_in_reach():
+    assert measure.drift_room([True, True, True, False], -12.5) == 25.0
+    assert measure.drift_room([True] * 11, 12.5) == 125.0
+    assert measure.drift_room([True, False, True], 12.5) == 0.0
+    assert measure.drift_room([False, True], 12.5) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.drift_room([], 12.5)
+
+
+def test_reachable_needs_the_target_between_the_ends():
+    assert measure.reachable(150e6, 170e6, 160e6)
+    assert not measure.reachable(161e6, 170e6, 160e6)
+    assert not measure.reachable(150e6, 159e6, 160e6)
+
+
+def test_supply_slope_and_relative_change_keep_their_sign():
+    assert measure.supply_slope(161e6, 1.15, 159e6, 1.25) == pytest.approx(-20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_slope(159e6, 1.25, 161e6, 1.15)
+    assert measure.relative_change_pct(50e6, 45e6) == pytest.approx(-10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.relative_change_pct(0.0, 45e6)
+
+
+def test_temperature_moved_needs_the_diode_to_follow():
+    measure.temperature_moved([-40, -27.5, -27.5, -15], [0.40, 0.394, 0.394, 0.388])
+    with pytest.raises(measure.MeasureError, match="probe diode"):
+        measure.temperature_moved([-40, -27.5], [0.40, 0.40])
+    with pytest.raises(measure.MeasureError, match="probe diode"):
+        measure.temperature_moved([85, 72.5], [0.33, 0.326])
+
+
+def test_signoff_temperature():
+    assert measure.signoff_temperature({"SIGNOFF_TEMP": "-40"}) == -40.0
+    with pytest.raises(measure.MeasureError):
+        measure.signoff_temperature({})

@@ -93,6 +93,21 @@ like the specification's:
 | ring_stage_capacitance (vco_bands.stage_cap_min_ff, with wiring) | at least 20 fF | 30.3 | 31.5 | 29.2 |
 | pump_amplifier_error (cp_amp_loop.dump_error_mv) | at most 10 mV | 3.63 | 2.57 | 4.28 |
 
+At each nominal corner vco_bands then finds the band that the search rule
+picks for 160 MHz (the count at mid-rail against 8N, bit by bit, and the
+k+1 step) and the vctrl that gives 160 MHz in it, and runs that point again
+with the supply 50 mV either side of the corner's (supply_mhz_per_v). It
+then steps the temperature toward the far end of -40 to 85 C in equal steps
+of at most 12.5 C, each a run of its own after `option temp`, and stops at
+the first step at which the band no longer spans 160 MHz between 0.35 and
+0.85 V (drift_room_c). ring_drift_pct is the ring's change on the floor
+alone over the whole span. The deck makes these choices in its control
+language, and the post script checks each one against its own tested
+functions and against a diode's voltage that each run writes. A mismatch
+sample, told apart by two equal probe diodes that differ only there, skips
+these runs. `make temperature_step` shows on a diode and a resistor that
+`option temp` moves the models inside one run (doc/long_runs.md).
+
 The same vco_bands runs print the start-up time from en to the first
 clk_out edge (31.4, 42.3 and 23.0 ns), the bias pin's voltage
 while en is low (3.4, 4.0 and 3.4 mV) and the ring's
@@ -237,7 +252,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
 
 Longer runs are make targets whose results doc/long_runs.md records:
-`make pll_lock_corners`, `make pll_locked_samples`, `make -j5 crossings`,
+`make pll_lock_corners`, `make pll_locked_samples`, `make -j5 crossings`, `make temperature_step`,
 `make precharge` and `make model_agreement`. `make datasheet` writes
 doc/datasheet.md and its plots from the sign-off run in build/signoff.
 
