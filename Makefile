@@ -68,7 +68,7 @@ lint:
 # Each prints its figures and leaves its log in build/runs; doc/long_runs.md
 # records every result, failures too.
 SIM = mkdir -p build/runs && signoff sim $(1) --out build/runs/$@ 2>&1 | tee build/runs/$@.log
-CROSSINGS := ss_hot ff_hot_low ff_cold tt_wcs tt_bcs
+CROSSINGS := ss_hot ss_cold_high ff_hot_low ff_cold tt_wcs tt_bcs
 
 pll_lock_tt: $(COSIM_LIB) $(GDS)
 	$(call SIM,signoff/shale_lock.toml pll_lock --corner tt)
@@ -107,7 +107,7 @@ temperature_step:
 	$(call SIM,sweeps/temperature_step.toml temperature_step --corner slow -j 1)
 
 # Each block's shortest bench at the crossings that the sign-off corners leave
-# out; `make -j5 crossings` runs the five at once
+# out; `make -j6 crossings` runs the six at once
 crossings: $(CROSSINGS:%=crossing_%)
 
 crossing_%: $(COSIM_LIB) $(GDS)

@@ -252,7 +252,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
 
 Longer runs are make targets whose results doc/long_runs.md records:
-`make pll_lock_corners`, `make pll_locked_samples`, `make -j5 crossings`, `make temperature_step`,
+`make pll_lock_corners`, `make pll_locked_samples`, `make -j6 crossings`, `make temperature_step`,
 `make precharge` and `make model_agreement`. `make datasheet` writes
 doc/datasheet.md and its plots from the sign-off run in build/signoff.
 
@@ -284,11 +284,13 @@ not built stands in `signoff/pending`, which `.ci/run` prints. In short:
   schematics with estimated wire loads.
 - The specification's own script for LU.b and the wide-metal spacing is not
   written, because signoff's DRC runs the kit's deck, which holds both rules.
-- The crossings outside CI (`make -j5 crossings`: ss at 85 C, ff at 1.08 V
+- The crossings outside CI (`make -j6 crossings`: ss at 85 C, ff at 1.08 V
   and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) ran
   on the extracted core on 2026-12-25 and every row they feed held, band_low
   at ff, 1.08 V and 85 C at 76.9 MHz among them. At tt with bcs passives
-  pll_locked did not settle within 3.5 us (doc/long_runs.md).
+  pll_locked did not settle within 3.5 us (doc/long_runs.md). The crossing
+  ss at 1.32 V and -40 C, for the drift room's warming at the high supply,
+  is in sweeps/crossings.toml but has not been run.
 - Plan figures that are not met: the PFD's reset pulse is 0.39 to 0.88 ns
   against the pump switches' 0.2 ns plus margin, the filter's precharge
   settles 2.8 us after en at slow against the 0.8 us it is given and its
