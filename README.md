@@ -268,7 +268,8 @@ doc/datasheet.md and its plots from the sign-off run in build/signoff.
 | layout/ | The drawing script of vco_core and its plot |
 | shale_lock/ | Measurement code, the model and agreement benches, the datasheet, plot and CPU-table generators, and the sizing script with its generated tables |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| sweeps/ | Configurations for runs outside CI (the corner crossings and the precharge) |
+| sweeps/ | Configurations for runs outside CI (the corner crossings, the precharge and the temperature step) |
+| studies/ | Design studies outside CI, with their scripts and candidate netlists (the VCO's drift and supply sensitivity, doc/failures/vco_drift.md) |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults |
 | doc/ | Datasheet, design review table, design failure notes, long-run records and plots |
 
