@@ -93,7 +93,7 @@ like the specification's:
 | ring_stage_capacitance (vco_bands.stage_cap_min_ff, with wiring) | at least 20 fF | 30.3 | 31.5 | 29.2 |
 | pump_amplifier_error (cp_amp_loop.dump_error_mv) | at most 10 mV | 3.63 | 2.57 | 4.28 |
 
-At each nominal corner vco_bands then finds the band that the search rule
+At each nominal corner vco_bands also finds the band that the search rule
 picks for 160 MHz (the count at mid-rail against 8N, bit by bit, and the
 k+1 step) and the vctrl that gives 160 MHz in it, and runs that point again
 with the supply 50 mV either side of the corner's (supply_mhz_per_v). It
@@ -107,6 +107,27 @@ functions and against a diode's voltage that each run writes. A mismatch
 sample, told apart by two equal probe diodes that differ only there, skips
 these runs. `make temperature_step` shows on a diode and a resistor that
 `option temp` moves the models inside one run (doc/long_runs.md).
+
+Two more project rows judge the drift and supply figures. Their figures
+come from the `.ci/run` of fe174ea, started 06:02 UTC on 2026-12-26, and
+both rows are pending. Its band figures equal those of f5570e2 at tt and
+fast, and at slow they moved within the single-period scatter that
+doc/failures/vco_bands_time_step.md describes, since the probe diodes and
+sources that the deck gained change its time steps (overlap_min 0.618
+against 0.616, Kvco 61.20 against 61.06 MHz/V):
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| drift_room (vco_bands.drift_room_c, slow and fast) | at least 62.5 C | 67 | 25 | 125 |
+| supply_sensitivity (vco_bands.supply_mhz_per_v) | at most 25 MHz/V | 28.2 | 174.5 | 98.6 |
+
+That run ended SIGNOFF FAIL on a machine about 1.6 to 1.8 times slower than
+the one of f5570e2, because pll_lock at tt and fast and every pll_locked
+sample ran past their time-outs (doc/long_runs.md). A design study of the
+VCO's drift and supply sensitivity on the schematic (doc/failures/vco_drift.md,
+studies/vco_drift) found that the ring's drift at fixed current follows the
+supply headroom, and its best bias design meets drift_room on the extracted
+core but breaks band_low and band_step_room, so it is not landed.
 
 The same vco_bands runs print the start-up time from en to the first
 clk_out edge (31.4, 42.3 and 23.0 ns), the bias pin's voltage

@@ -345,7 +345,11 @@ each of them writes the same diode's voltage, which the post script checks.
 `signoff sim signoff/shale_lock.toml vco_bands --corner tt,slow,fast
 --samples 0 -j 3`, started at 05:36 UTC beside up to two other ngspice runs,
 on the extracted core as committed with the drift runs. The band table is
-the same as in the `.ci/run` of f5570e2 to the printed digit.
+the same as in the `.ci/run` of f5570e2 at tt and fast. At slow it moved
+within the single-period scatter of doc/failures/vco_bands_time_step.md,
+since the deck gained the probe diodes and sources, which change its time
+steps (overlap_min 0.6178 against 0.616,
+Kvco 61.20 against 61.06 MHz/V, step_room_left_mhz 4.67 against 4.63).
 
 | Corner | Band | vctrl at 160 MHz | Drift room | Toward | Ring on the floor alone | Supply | Drift runs | Band table, drift runs |
 |---|---|---|---|---|---|---|---|---|
@@ -365,3 +369,54 @@ reach that point from different steps (a vctrl step against a code step),
 so the check now allows 1%, and a drift run that fails its checks no longer
 voids the band figures. The fast figures above come from the amended post
 script run on that run's folder.
+
+## Inside .ci/run with the drift runs, 2026-12-26
+
+`.ci/run` on a clean clone of fe174ea with an empty HOME, started at 06:02
+UTC, ended after 7,904 s with SIGNOFF FAIL for signoff/shale_lock.toml and
+SIGNOFF PASS for signoff/vco_core.toml. The failures are time-outs. pll_lock
+at tt and fast had not finished after their 105 minutes, and every one of
+the ten pll_locked samples after its 30, so the lock rows and the stretch
+rows vctrl_ripple and phase_offset_mismatch printed no figure. pll_lock at
+slow finished in 6,042 s and gave the same figures as the `.ci/run` of
+f5570e2 (lock 9.71 us after en, vctrl_v 0.503 V, spo_ps 19.13). Every other
+binding row was met, drift_room and supply_sensitivity missed as pending,
+the three planted faults of the configuration were caught (1,329 s), and
+the 374 tests passed.
+
+This machine ran the same decks about 1.6 to 1.8 times slower than the one
+of the `.ci/run` of f5570e2: pll_lock at slow 6,042 s against 3,637 to
+3,827 s, a vco_bands mismatch sample 478 to 561 s against 264 to 360 s, and
+the model's block runs 809 to 970 s against 450 to 534 s. A design study
+ran two single-threaded ngspice runs beside CI until 07:10 UTC, and CI ran
+at nice -5. At that speed CI needs about 140 minutes and pll_lock about 100
+minutes a corner, so this run cannot show CI inside its limits. On the
+machine of f5570e2's CI the drift runs add about 4 minutes to each of the
+three nominal vco_bands runs (the mismatch samples skip them).
+
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| vco_bands, nominal, with the drift runs | 3 | 815, 690 and 1,035 at tt, slow and fast |
+| vco_bands, mismatch samples | 8 | 478 to 561 |
+| model | 3 | 902, 809 and 970 |
+| pll_lock | 3 | 6,042 at slow; tt and fast timed out at 6,300 |
+| pll_locked | 10 | every sample timed out at 1,800 |
+
+## Two headroom cells on the extracted core, 2026-12-26
+
+`signoff sim signoff/shale_lock.toml vco_bands --corner tt,slow,fast
+--samples 0 -j 3` on a clone of 54f0139 with
+studies/vco_drift/candidate/bias_headroom.spice in place of
+spice/bias.spice, started at 07:58 UTC beside the end of that CI. It took
+689, 747 and 830 s.
+
+| Corner | Band | vctrl at 160 MHz | Drift room | Supply | band_low | band_step_room | Bias current |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.521 V | 67 C | -10.3 MHz/V | 71.8 MHz | 5.81 MHz | 37.1 uA |
+| slow | 7 | 0.439 V | 100 C | +89.1 MHz/V | 47.5 MHz | **-7.99 MHz** | 36.5 uA |
+| fast | 3 | 0.710 V | 125 C | -84.7 MHz/V | **84.6 MHz** | 2.05 MHz | 41.6 uA |
+
+The design meets drift_room at slow and fast, but it misses band_low at
+fast (the floor term lifts band 0) and band_step_room at slow (the boost
+widens the steps to 24.1 MHz), and supply_sensitivity still misses at slow
+and fast. It is not landed.

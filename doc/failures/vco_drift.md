@@ -210,6 +210,19 @@ less. The fast corner is short because the term's relative slope
 (+0.34/V on the unit) is about half of the +0.69/V needed, and no sizing
 found in the grids reached more than +0.35/V.
 
+## On the extracted core
+
+vco_bands with the two headroom cells in place of spice/bias.spice, on the
+extracted core (run of 07:58 UTC on 2026-12-26, doc/long_runs.md), gave a
+drift room of 67, 100 and 125 C at tt, slow and fast, so drift_room is met,
+and -10.3, +89.1 and -84.7 MHz/V of supply sensitivity. Two band rows that
+the landed bias meets then fail: band 0 at 0.35 V reads 84.6 MHz at fast
+(at most 80), and the slow corner's largest band step grows to 24.1 MHz, so
+band_step_room reads -7.99 MHz (at least 0). The design is therefore not
+landed. A next design must keep the bands' spread, for example by scaling
+the fixed copy down as far as the boost adds at slow, and must hold the
+floor's share at fast.
+
 ## Open points
 
 - Supply sensitivity at the locked point is unmet at slow (+78.1 MHz/V)
