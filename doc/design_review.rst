@@ -338,8 +338,9 @@ doc/long_runs.md and the README.
        62.5 C.
      - ``vco_bands`` drift_room_c at tt, slow and fast, row drift_room at
        slow and fast (25 C at slow in the runs of 05:36 UTC on 2026-12-26,
-       missed and pending); the other supply ends of ss and ff are *not
-       yet run* (``make crossings``)
+       missed and pending); at the other supply ends, ss at 1.32 V and
+       ff at 1.08 V, 125 C in vco_bands at the crossings (run of 08:16 UTC,
+       doc/long_runs.md)
    * - 33
      - The V-to-I is not the main cause of the drift. With vctrl at 0 V the
        ring still runs 15% faster at 85 C than at -40 C at slow.

@@ -420,3 +420,25 @@ The design meets drift_room at slow and fast, but it misses band_low at
 fast (the floor term lifts band 0) and band_step_room at slow (the boost
 widens the steps to 24.1 MHz), and supply_sensitivity still misses at slow
 and fast. It is not landed.
+
+## Drift and supply at the crossings, 2026-12-26
+
+`signoff sim sweeps/crossings.toml vco_bands --corner
+ss_hot,ss_cold_high,ff_hot_low,ff_cold,tt_wcs,tt_bcs --samples 0 -j 6` on
+45f3ff4 (the landed bias and core, extracted), started at 08:16 UTC, six
+runs at once. cp_amp_loop and pll_locked, the other benches of `make
+crossings`, were not run. Every band row held at every crossing, and
+band_step_room's least room was 1.86 MHz at ss_hot.
+
+| Crossing | Band | vctrl at 160 MHz | Drift room | Toward | Ring on the floor alone | Supply | Run |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs | 6 | 0.575 V | 75 C | -40 C | -13.4% | +68.4 MHz/V | 603 s |
+| ss, 1.32 V, -40 C, wcs | 6 | 0.673 V | 125 C | 85 C | -0.7% | +34.0 MHz/V | 732 s |
+| ff, 1.08 V, 85 C, bcs | 4 | 0.453 V | 125 C | -40 C | +4.1% | -85.6 MHz/V | 721 s |
+| ff, 1.32 V, -40 C, bcs | 4 | 0.631 V | 125 C | 85 C | -8.1% | -73.1 MHz/V | 766 s |
+| tt, 1.2 V, 27 C, wcs | 5 | 0.596 V | 67 C | -40 C | +0.7% | -27.7 MHz/V | 605 s |
+| tt, 1.2 V, 27 C, bcs | 4 | 0.633 V | 67 C | -40 C | +0.8% | -40.5 MHz/V | 641 s |
+
+The drift room is shortest at the slow corner itself (25 C), where the
+supply leaves least headroom. The supply sensitivity misses 25 MHz/V at
+every crossing.
