@@ -313,9 +313,12 @@ not built stands in `signoff/pending`, which `.ci/run` prints. In short:
   and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) ran
   on the extracted core on 2026-12-25 and every row they feed held, band_low
   at ff, 1.08 V and 85 C at 76.9 MHz among them. At tt with bcs passives
-  pll_locked did not settle within 3.5 us (doc/long_runs.md). The crossing
-  ss at 1.32 V and -40 C, for the drift room's warming at the high supply,
-  is in sweeps/crossings.toml but has not been run.
+  pll_locked did not settle within 3.5 us (doc/long_runs.md). sweeps/crossings.toml
+  now also holds ss at 1.32 V and -40 C, for the drift room's warming at the
+  high supply. vco_bands alone ran at all six crossings on 2026-12-26 (08:16
+  UTC): every band row held, the drift room was 67 to 125 C and the supply
+  sensitivity missed 25 MHz/V at each (doc/long_runs.md). cp_amp_loop and
+  pll_locked were not run again there.
 - Plan figures that are not met: the PFD's reset pulse is 0.39 to 0.88 ns
   against the pump switches' 0.2 ns plus margin, the filter's precharge
   settles 2.8 us after en at slow against the 0.8 us it is given and its
