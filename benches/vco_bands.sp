@@ -258,6 +258,7 @@ setplot new
 let stage = vector(5)
 let capacitance = const.stagecap
 wrdata vco_bands_stages.txt capacitance
+
 * DRIFT AND SUPPLY
 * Only the nominal run measures them, because no mismatch row reads them. A
 * mismatch sample, told apart by the probe diodes, ends with the band table.

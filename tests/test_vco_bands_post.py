@@ -271,6 +271,15 @@ def test_a_changed_schedule_fails(tmp_path, edit):
     assert "vco_bands_post" in result.stderr
 
 
+def run_with_bad_record(run_dir, name, how):
+    write_run(run_dir)
+    if how == "garbled":
+        garble(run_dir / name)
+    else:
+        spoil(run_dir / name, how)
+    return run_post(run_dir)
+
+
 def garble(path):
     lines = path.read_text().splitlines(keepends=True)
     middle = len(lines) // 2
@@ -293,12 +302,7 @@ def test_an_inverted_output_fails(tmp_path):
 @pytest.mark.parametrize("name", ["vco_bands_trace.txt", "vco_bands_slots.txt", "vco_bands_stages.txt"])
 @pytest.mark.parametrize("how", ["missing", "empty", "truncated", "garbled"])
 def test_a_bad_record_fails(tmp_path, name, how):
-    write_run(tmp_path)
-    if how == "garbled":
-        garble(tmp_path / name)
-    else:
-        spoil(tmp_path / name, how)
-    result, figures = run_post(tmp_path)
+    result, figures = run_with_bad_record(tmp_path, name, how)
     assert result.returncode != 0
     assert figures == {}
     assert "vco_bands_post" in result.stderr
@@ -429,10 +433,5 @@ def test_a_temperature_that_did_not_reach_the_models_fails(tmp_path):
 @pytest.mark.parametrize("name", ["vco_bands_drift.txt", "vco_bands_drift3.txt", "vco_bands_drift2_slots.txt"])
 @pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
 def test_a_bad_drift_record_fails(tmp_path, name, how):
-    write_run(tmp_path)
-    if how == "garbled":
-        garble(tmp_path / name)
-    else:
-        spoil(tmp_path / name, how)
-    result, figures = run_post(tmp_path)
+    result, figures = run_with_bad_record(tmp_path, name, how)
     assert_drift_failed(result, figures)
