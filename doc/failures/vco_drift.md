@@ -219,9 +219,13 @@ and -10.3, +89.1 and -84.7 MHz/V of supply sensitivity. Two band rows that
 the landed bias meets then fail: band 0 at 0.35 V reads 84.6 MHz at fast
 (at most 80), and the slow corner's largest band step grows to 24.1 MHz, so
 band_step_room reads -7.99 MHz (at least 0). The design is therefore not
-landed. A next design must keep the bands' spread, for example by scaling
-the fixed copy down as far as the boost adds at slow, and must hold the
-floor's share at fast.
+landed. At slow the boost nearly doubles the DAC unit at -40 C, so the
+largest band step grows from 12.5 to 24.1 MHz, while Kvco (61.2 against
+57.5 MHz/V), which the V-to-I in the core sets, does not follow. A
+compensation that acts on the DAC unit from bias alone therefore widens
+the steps beyond the vctrl room. A next design must either scale the V-to-I
+with the references, which changes the drawn core, or compensate the floor
+and leave the unit as it is, and it must hold the floor's share at fast.
 
 ## Open points
 
