@@ -442,3 +442,18 @@ band_step_room's least room was 1.86 MHz at ss_hot.
 The drift room is shortest at the slow corner itself (25 C), where the
 supply leaves least headroom. The supply sensitivity misses 25 MHz/V at
 every crossing.
+
+Two variants of that design, with the headroom cells feeding the floor
+alone and the DAC unit back on the fixed reference, ran the same way at
+08:33 UTC (the floor at 3.3 uA, and at 2.8 uA):
+
+| Variant | Corner | Band | Drift room | Supply | band_low | Largest step | band_step_room |
+|---|---|---|---|---|---|---|---|
+| floor 3.3 uA | tt | 5 | 67 C | -19.0 MHz/V | 74.2 MHz | 16.8 MHz | 5.80 MHz |
+| floor 3.3 uA | slow | 8 | 50 C | +147.3 MHz/V | 46.9 MHz | 23.0 MHz | **-6.06 MHz** |
+| floor 3.3 uA | fast | 4 | 125 C | -83.7 MHz/V | **85.7 MHz** | 20.5 MHz | 3.41 MHz |
+| floor 2.8 uA | tt | 5 | 67 C | -24.8 MHz/V | 68.2 MHz | 17.0 MHz | 5.70 MHz |
+| floor 2.8 uA | slow | 9 | 25 C | +157.6 MHz/V | 41.6 MHz | 22.1 MHz | **-4.81 MHz** |
+| floor 2.8 uA | fast | 4 | 125 C | -89.1 MHz/V | 74.0 MHz | 20.2 MHz | 3.30 MHz |
+
+Neither is landed (doc/failures/vco_drift.md).

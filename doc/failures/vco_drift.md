@@ -223,9 +223,19 @@ landed. At slow the boost nearly doubles the DAC unit at -40 C, so the
 largest band step grows from 12.5 to 24.1 MHz, while Kvco (61.2 against
 57.5 MHz/V), which the V-to-I in the core sets, does not follow. A
 compensation that acts on the DAC unit from bias alone therefore widens
-the steps beyond the vctrl room. A next design must either scale the V-to-I
-with the references, which changes the drawn core, or compensate the floor
-and leave the unit as it is, and it must hold the floor's share at fast.
+the steps beyond the vctrl room.
+
+Two variants with the headroom cells on the floor alone and the unit back
+on the fixed reference (runs of 08:33 UTC, doc/long_runs.md) did not help.
+With the floor at 3.3 uA the slow corner's largest step still grew to
+23.0 MHz (step room -6.06 MHz), band_low read 85.7 MHz at fast and the
+drift room at slow was 50 C. With the floor cut to 2.8 uA band_low held
+(74.0 MHz at fast), but the largest step at slow was 22.1 MHz (step room
+-4.81 MHz) and the drift room at slow fell back to 25 C. The steps at slow
+grow with the total starving current, whichever reference carries it, so
+the low-headroom ring's response, not the unit alone, widens them. A next
+design must therefore scale the V-to-I with the references, which changes
+the drawn core, or give the ring a supply of its own.
 
 ## Open points
 
