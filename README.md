@@ -325,6 +325,12 @@ not built stands in `signoff/pending`, which `.ci/run` prints. In short:
   hold level lies 1 to 3 mV below vdd/2 (doc/failures/precharge_slow.md),
   and pll_lock takes longer than its CPU budget.
 - The stretch row vctrl_ripple is missed at tt and slow.
+- The project rows drift_room (25 C at slow against 62.5) and
+  supply_sensitivity (28.2 to 174.5 MHz/V against 25) are missed. The VCO
+  and its bias are not yet changed for them. Five designs were tried and
+  recorded (doc/failures/vco_drift.md), and none keeps every band row. The
+  whole-loop supply step with the logic is not built as a make target yet,
+  and the drawn core is not redrawn.
 
 ## CPU time
 
