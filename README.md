@@ -360,6 +360,14 @@ shale_lock.cpu_minutes build/signoff/shale_lock`):
 | vco_bands | 11 | 4.4 to 6.0 | 57.1 |
 | all benches | 33 | | 511.5 |
 
+The drift runs that vco_bands gained after that run (fe174ea) add to its
+three nominal runs only. In the `.ci/run` of fe174ea, on a machine 1.6 to
+1.8 times slower, those took 815, 690 and 1,035 s against 478 to 561 s for
+a mismatch sample, about 980 s more in all, which is roughly 10 minutes of
+one core on the machine of the table above. That is an estimate, not a
+measured CI run, and it puts the sum near 521 minutes and CI's wall time
+at about 89 minutes there.
+
 The faults run after every bench has finished:
 
 | Fault | Runs | Minutes a run | Minutes in all |
