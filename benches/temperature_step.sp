@@ -2,9 +2,9 @@ Temperature changed inside one run, read on a diode and a resistor
 
 vsupply vdd 0 {vdd}
 idiode 0 diode 1u
-xdiode diode diode 0 0 sg13_lv_nmos w=1u l=1u
+xdiode diode diode 0 0 sg13_lv_nmos w=1u l=1u ; vco_bands' probe diode
 vmeas vdd rtop 0
-xres rtop 0 0 rppd w=0.5u l=20u
+xres rtop 0 0 rppd w=0.5u l=20u ; about 11 kohm, a second device whose value temperature moves
 btemp tcircuit 0 v=temper
 rtemp tcircuit 0 1meg
 

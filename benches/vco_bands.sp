@@ -58,14 +58,15 @@ xampdiode iamp iamp vss vss sg13_lv_nmos w=2u l=1u ; the pump amplifier's bias d
 * moves the models, and they differ only in a mismatch sample.
 iproba 0 proba 1u
 iprobb 0 probb 1u
-xproba proba proba vss vss sg13_lv_nmos w=1u l=1u
-xprobb probb probb vss vss sg13_lv_nmos w=1u l=1u
+xproba proba proba vss vss sg13_lv_nmos w=1u l=1u ; near threshold at 1 uA, -0.56 mV a degree on ss (make temperature_step)
+xprobb probb probb vss vss sg13_lv_nmos w=1u l=1u ; same device, apart only by its own mismatch draw
 btemp tcircuit 0 v=temper
 rtemp tcircuit 0 1meg
 
 * RING START
 * Zero in the band table. The drift runs start with en high from the ring's
-* trip point, and this pulse tips it into oscillation.
+* trip point, and a 20 uA pulse of 0.3 ns (6 fC, about 0.2 V on a 30 fF
+* stage node) tips it into oscillation.
 ikick 0 xvco.r1 pwl(0 0 1 0)
 
 * RING NODE PROBES
@@ -336,6 +337,13 @@ end
 * 0.35 and 0.85 V and the locked point at three supplies, stage 2 repeats
 * the band ends one temperature step further each run, and stage 3 reads
 * the floor alone at the far end when the stepping stopped before it.
+* A slot is sized for a frequency below the one expected there, so that its
+* periods always fit: 10% below the code's 0.35 V frequency at mid-rail, 20%
+* below the band table at the corner, 25% and 30% below it over the
+* temperature steps, where the ring on the floor alone moved up to 15.4%
+* over the whole range (slow).
+* The supply points settle 25 ns and count three periods, because their
+* difference is small.
 let bcode = vector(16)
 let bvin = vector(16)
 let bvdd = vector(16)

@@ -117,7 +117,7 @@ def drift_figures(run_dir, vdd, corner, f_low, f_high, f_floor, nominal):
     f_lock, f_minus, f_plus = corner_run["frequency"][2:5]
     if abs(f_lock / TARGET_HZ - 1) > LOCK_MISS:
         raise measure.MeasureError(f"the locked point runs at {f_lock / 1e6:.4f} MHz")
-    slope = measure.supply_slope(f_minus, vdd - SUPPLY_OFFSET, f_plus, vdd + SUPPLY_OFFSET)
+    slope = measure.control_gain(f_minus, vdd - SUPPLY_OFFSET, f_plus, vdd + SUPPLY_OFFSET)
 
     # Temperature steps
     end, steps, step = measure.drift_plan(corner)

@@ -334,7 +334,7 @@ def band_step_max(f_low, f_high):
 
 
 def control_gain(f_below, v_below, f_above, v_above):
-    """Frequency change over control voltage change between two points of one band."""
+    """Frequency change over the change of vctrl, or of the supply, between two points of one band."""
     if not v_above > v_below:
         raise MeasureError(f"gain points at {v_below:.6g} and {v_above:.6g} V are not in order")
     return (f_above - f_below) / (v_above - v_below)
@@ -461,18 +461,12 @@ def relative_change_pct(before, after):
     return 100 * (after / before - 1)
 
 
-def supply_slope(f_below, v_below, f_above, v_above):
-    """Frequency change over supply change, between a lower and a higher supply."""
-    if not v_above > v_below:
-        raise MeasureError(f"supply points at {v_below:.6g} and {v_above:.6g} V are not in order")
-    return (f_above - f_below) / (v_above - v_below)
-
-
 def temperature_moved(temperatures, voltages, least_mv_per_c=0.2):
     """Check that a diode's voltage at fixed current fell as each run warmed and rose as it cooled.
 
     A temperature change that did not reach the models leaves the voltage in
-    place, which raises.
+    place, which raises. The bound is under half the 0.54 to 0.56 mV a degree
+    that vco_bands' probe diode moved at tt and slow.
     """
     for (t_a, v_a), (t_b, v_b) in zip(zip(temperatures, voltages), zip(temperatures[1:], voltages[1:])):
         if abs(t_b - t_a) < 1e-9:

@@ -878,10 +878,7 @@ def test_reachable_needs_the_target_between_the_ends():
     assert not measure.reachable(150e6, 159e6, 160e6)
 
 
-def test_supply_slope_and_relative_change_keep_their_sign():
-    assert measure.supply_slope(161e6, 1.15, 159e6, 1.25) == pytest.approx(-20e6)
-    with pytest.raises(measure.MeasureError):
-        measure.supply_slope(159e6, 1.25, 161e6, 1.15)
+def test_relative_change_keeps_its_sign():
     assert measure.relative_change_pct(50e6, 45e6) == pytest.approx(-10.0)
     with pytest.raises(measure.MeasureError):
         measure.relative_change_pct(0.0, 45e6)
