@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/calib_cosim.so
 RTL := rtl/calib_cosim.sv rtl/calib.sv
 GDS := build/gds/vco_core.gds
 
-.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings precharge temperature_step
+.PHONY: all lint clean model model_agreement datasheet pll_lock_tt pll_lock_corners pll_locked_samples crossings precharge temperature_step supply_step
 
 all: $(COSIM_LIB) $(GDS) model flow
 
@@ -88,6 +88,8 @@ model_agreement: $(COSIM_LIB) $(GDS) $(MODEL_DIR)/model_sweep.vvp
 # make datasheet RUN=".ci/run of 1234abc, started 14:00 UTC on 2026-12-25".
 # signoff run leaves out vco_noise, which no row uses, so the target runs it
 # into build/vco_noise (about 75 s a corner) and the datasheet names that run.
+# CROSSINGS_RUN and STEP_RUN, when given, name the runs of `make crossings` and
+# `make supply_step` in build/runs, whose drift and step figures it then shows.
 datasheet: $(GDS)
 	@test -n "$(RUN)" || { echo "error: RUN must name the sign-off run" >&2; exit 1; }
 	rm -rf build/vco_noise
@@ -96,12 +98,19 @@ datasheet: $(GDS)
 	signoff sim signoff/shale_lock.toml vco_noise --out build/vco_noise > build/vco_noise.log 2>&1 \
 	    || { cat build/vco_noise.log; exit 1; }; \
 	python3 -m shale_lock.datasheet --run "$(RUN)" --signoff build/signoff --out doc/datasheet.md \
-	    --noise build/vco_noise --noise-run "signoff sim of vco_noise on $$commit, started $$started"
+	    --noise build/vco_noise --noise-run "signoff sim of vco_noise on $$commit, started $$started" \
+	    $(if $(CROSSINGS_RUN),--crossings $(wildcard build/runs/crossing_*/) --crossings-run "$(CROSSINGS_RUN)") \
+	    $(if $(STEP_RUN),--supply-step build/runs/supply_step --supply-step-run "$(STEP_RUN)")
 	python3 -m shale_lock.plots --signoff build/signoff --out doc/
 
 # Filter settling from power-down, at every corner
 precharge: $(GDS)
 	$(call SIM,sweeps/precharge.toml precharge -j 1)
+
+# The whole macro through a 50 mV supply step while locked, at tt, slow and
+# fast, about two hours of three cores
+supply_step: $(COSIM_LIB) $(GDS)
+	$(call SIM,sweeps/supply_step.toml supply_step --samples 0 -j 3)
 
 temperature_step:
 	$(call SIM,sweeps/temperature_step.toml temperature_step --corner slow -j 1)

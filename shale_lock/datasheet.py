@@ -300,7 +300,73 @@ def block_figures(folder, corners):
     return table(["Figure", "Unit"] + corners + ["Source"], lines), bool(model)
 
 
-def render(label, root, signoff, noise_folder=None, noise_label=None):
+def drift_lines(bands, names):
+    return [
+        ["Band picked for 160 MHz", ""] + per_corner(bands, names, "drift_band"),
+        ["vctrl at 160 MHz", "V"] + per_corner(bands, names, "drift_vlock_v"),
+        ["Drift room", "C"] + per_corner(bands, names, "drift_room_c"),
+        ["toward", "C"] + per_corner(bands, names, "drift_end_c"),
+        ["Ring on the floor alone over that span", "%"] + per_corner(bands, names, "ring_drift_pct"),
+        ["Clock change with supply", "MHz/V"] + per_corner(bands, names, "supply_slope_mhz_per_v"),
+    ]
+
+
+def merged_runs(folders, bench):
+    """One bench's runs from several signoff sim folders, as {corner: figures}."""
+    runs = {}
+    for folder in folders:
+        for corner, figures in bench_runs(folder, bench).items():
+            if corner in runs:
+                raise DatasheetError(f"{folder}: {bench} at {corner} is in two of the folders given")
+            runs[corner] = figures
+    return runs
+
+
+def crossing_section(root, folders, label):
+    """Drift and supply at the crossings of sweeps/crossings.toml, from vco_bands."""
+    crossings = read_toml(root / "sweeps" / "crossings.toml").get("corner", [])
+    names = [corner["name"] for corner in crossings]
+    bands = merged_runs(folders, "vco_bands")
+    if not any("drift_room_c" in bands.get(name, {}) for name in names):
+        return f"vco_bands printed no drift figures at the crossings in the {label}, so they are not measured.\n"
+    return (f"At the crossings of the specification's ranges (sweeps/crossings.toml), from vco_bands in the "
+            f"{label} (schematic with the core extracted):\n\n"
+            + corner_table({"corners": crossings}) + "\n\n"
+            + table(["Figure", "Unit"] + names, drift_lines(bands, names)) + "\n")
+
+
+def supply_step_section(corners, folder, label):
+    """The whole macro through a 50 mV supply step while locked, from supply_step."""
+    runs = bench_runs(folder, "supply_step")
+    if not any("lock_held" in runs.get(corner, {}) for corner in corners):
+        return f"supply_step printed no figures in the {label}, so the step is not measured.\n"
+
+    def held(corner):
+        value = runs.get(corner, {}).get("lock_held")
+        return "not measured" if value is None else ("yes" if value == 1 else "no")
+
+    return (f"The whole macro with its logic, N = 16, locked from enable; 1.5 us after lock rises the "
+            f"supply steps 50 mV down with 10 ns edges, is held there for 1.5 us, steps back up and is held "
+            f"for 1.5 us more (supply_step in the {label}, schematic with the core extracted). A window "
+            f"counts the clock's cycles over 8 reference periods, interpolated between edges, against "
+            f"8N = 128:\n\n"
+            + table(["Figure", "Unit"] + corners, [
+                ["Lock high throughout", ""] + [held(corner) for corner in corners],
+                ["Lock low after the down edge", "ns"] + per_corner(runs, corners, "lock_low_ns"),
+                ["Worst single period from the down edge", "ns"] + per_corner(runs, corners, "period_worst_ns"),
+                ["its error against 6.25 ns", "%"] + per_corner(runs, corners, "period_error_worst_pct"),
+                ["Worst single period error before the step", "%"]
+                + per_corner(runs, corners, "period_error_before_pct"),
+                ["Worst window count error from the down edge", "cycles"]
+                + per_corner(runs, corners, "count_error_worst"),
+                ["Worst window count error before the step", "cycles"]
+                + per_corner(runs, corners, "count_error_before"),
+                ["vctrl shift on the low supply", "mV"] + per_corner(runs, corners, "vctrl_shift_mv"),
+            ]) + "\n")
+
+
+def render(label, root, signoff, noise_folder=None, noise_label=None, crossing_folders=None,
+           crossing_label=None, step_folder=None, step_label=None):
     configurations = {name: read_configuration(root, name) for name in CONFIGS}
     verdicts, rows = {}, []
     for name in CONFIGS:
@@ -425,16 +491,18 @@ def render(label, root, signoff, noise_folder=None, noise_label=None):
     bands = bench_runs(folder, "vco_bands")
     if any("drift_room_c" in bands.get(corner, {}) for corner in corners):
         out.append(f"From vco_bands in the {label} (schematic with the core extracted):\n")
-        out.append(table(["Figure", "Unit"] + corners, [
-            ["Band picked for 160 MHz", ""] + per_corner(bands, corners, "drift_band"),
-            ["vctrl at 160 MHz", "V"] + per_corner(bands, corners, "drift_vlock_v"),
-            ["Drift room", "C"] + per_corner(bands, corners, "drift_room_c"),
-            ["toward", "C"] + per_corner(bands, corners, "drift_end_c"),
-            ["Ring on the floor alone over that span", "%"] + per_corner(bands, corners, "ring_drift_pct"),
-            ["Clock change with supply", "MHz/V"] + per_corner(bands, corners, "supply_slope_mhz_per_v"),
-        ]) + "\n")
+        out.append(table(["Figure", "Unit"] + corners, drift_lines(bands, corners)) + "\n")
     else:
         out.append(f"vco_bands printed no drift figures in the {label}, so they are not measured.\n")
+    if crossing_folders:
+        out.append(crossing_section(root, crossing_folders, crossing_label))
+    else:
+        out.append("No crossing runs were given to this datasheet, so the crossings are not shown.\n")
+    out.append("### Supply step while locked\n")
+    if step_folder is not None:
+        out.append(supply_step_section(corners, step_folder, step_label))
+    else:
+        out.append("No supply_step run was given to this datasheet, so the step is not shown.\n")
 
     out.append("## Period jitter (estimate)\n")
     out.append("ngspice has no periodic noise analysis, so the VCO's period jitter at the locked point "
@@ -476,11 +544,21 @@ def main(argv=None):
     parser.add_argument("--noise", type=Path,
                         help="a signoff sim folder with vco_noise runs, which signoff run leaves out")
     parser.add_argument("--noise-run", help="the run that made the vco_noise folder")
+    parser.add_argument("--crossings", type=Path, nargs="+",
+                        help="signoff sim folders of sweeps/crossings.toml, as `make crossings` leaves them")
+    parser.add_argument("--crossings-run", help="the runs that made the crossing folders")
+    parser.add_argument("--supply-step", type=Path, help="the signoff sim folder of `make supply_step`")
+    parser.add_argument("--supply-step-run", help="the run that made the supply_step folder")
     args = parser.parse_args(argv)
     try:
         if (args.noise is None) != (args.noise_run is None):
             parser.error("--noise and --noise-run go together")
-        text = render(args.run, args.root, args.signoff, args.noise, args.noise_run)
+        if (args.crossings is None) != (args.crossings_run is None):
+            parser.error("--crossings and --crossings-run go together")
+        if (args.supply_step is None) != (args.supply_step_run is None):
+            parser.error("--supply-step and --supply-step-run go together")
+        text = render(args.run, args.root, args.signoff, args.noise, args.noise_run, args.crossings,
+                      args.crossings_run, args.supply_step, args.supply_step_run)
     except (DatasheetError, KeyError, TypeError, AttributeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

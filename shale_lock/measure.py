@@ -521,3 +521,105 @@ def transition_times(t, v, vdd, start, stop, low=0.1, high=0.9):
     if fall_low > stop:
         raise MeasureError(f"no whole rise and fall between {start:.6g} and {stop:.6g} s")
     return rise_high - rise_low, fall_low - fall_high
+
+
+# SUPPLY STEP
+
+def supply_step(t, v, nominal, depth, tolerance=1e-3):
+    """Times of a supply step's down and up edges, where it crosses half its depth.
+
+    The supply must cross nominal - depth / 2 once each way, stay within
+    tolerance of nominal before the down edge and after the up edge, and hold
+    nominal - depth within tolerance over the middle half of the low stretch.
+    Samples within a quarter of the low stretch of either edge are not held
+    to a level, and none may lie outside the two levels by more than tolerance.
+    """
+    t, v = _check_trace(t, v)
+    if not depth > 4 * tolerance:
+        raise MeasureError(f"a step of {depth:.6g} V is not four tolerances of {tolerance:.6g} V deep")
+    middle = nominal - depth / 2
+    below = v < middle
+    changes = np.nonzero(below[1:] != below[:-1])[0]
+    if below[0] or len(changes) != 2:
+        raise MeasureError(f"the supply crosses {middle:.6g} V {len(changes)} times"
+                           f"{' and starts below it' if below[0] else ''}; one step down and up crosses it twice")
+
+    def at(i):
+        return float(t[i] + (middle - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+    down, up = at(changes[0]), at(changes[1])
+    guard = (up - down) / 4
+    outside = (t < down - guard) | (t > up + guard)
+    before, after = t < down - guard, t > up + guard
+    if not before.any() or not after.any():
+        raise MeasureError("the trace holds no nominal supply before the step or after it")
+    worst = float(np.abs(v[outside] - nominal).max())
+    if worst > tolerance:
+        raise MeasureError(f"the supply is {1e3 * worst:.3f} mV off {nominal:.6g} V outside the step")
+    low = window_mean(t, v, down + guard, up - guard)
+    if abs(low - (nominal - depth)) > tolerance:
+        raise MeasureError(f"the step holds {low:.6g} V, not {nominal - depth:.6g} V")
+    if v.min() < nominal - depth - tolerance or v.max() > nominal + tolerance:
+        raise MeasureError("the supply leaves the step's two levels")
+    return down, up
+
+
+def single_periods(rises, start, stop):
+    """Each period between consecutive rising edges that both lie inside the window."""
+    edges = _in_window(np.sort(np.asarray(rises, dtype=float)), start, stop)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising edges between {start:.6g} and {stop:.6g} s, at least 2 needed")
+    return np.diff(edges)
+
+
+def worst_period(periods, target):
+    """The period farthest from target and its error over target (signed: positive when long)."""
+    periods = np.asarray(periods, dtype=float)
+    if len(periods) == 0:
+        raise MeasureError("no period to judge")
+    if not target > 0:
+        raise MeasureError(f"target period {target:.6g} s is not positive")
+    worst = float(periods[np.argmax(np.abs(periods - target))])
+    return worst, (worst - target) / target
+
+
+def cycle_count(rises, start, stop):
+    """Cycles between start and stop, with the fractions at either end interpolated between edges."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    if len(rises) < 2 or not rises[0] <= start or not rises[-1] > stop:
+        raise MeasureError(f"the edges do not reach past both ends of {start:.6g} to {stop:.6g} s")
+
+    def phase(time):
+        i = int(np.searchsorted(rises, time, "right")) - 1
+        return i + (time - rises[i]) / (rises[i + 1] - rises[i])
+
+    return float(phase(stop) - phase(start))
+
+
+def reference_windows(ref_rises, start, stop, periods=8):
+    """Consecutive windows of whole reference periods from the first rising edge at or after start.
+
+    The last window ends at or before stop.
+    """
+    if periods < 1:
+        raise MeasureError(f"{periods} periods a window asked, at least 1 needed")
+    edges = _in_window(np.sort(np.asarray(ref_rises, dtype=float)), start, stop)
+    windows = [(float(edges[k]), float(edges[k + periods])) for k in range(0, len(edges) - periods, periods)]
+    if not windows:
+        raise MeasureError(f"no window of {periods} reference periods between {start:.6g} and {stop:.6g} s")
+    return windows
+
+
+def low_time(t, v, level, t_start, t_stop):
+    """Total time that v spends below level inside the window, linear between samples."""
+    times, values = _window_samples(t, v, t_start, t_stop)
+    a, b = values[:-1], values[1:]
+    span = np.diff(times)
+    share = np.where((a < level) & (b < level), 1.0, 0.0)
+    crossing = (a < level) != (b < level)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(a < level, (level - a) / (b - a), (b - level) / (b - a))
+    share = np.where(crossing, part, share)
+    return float(np.sum(share * span))

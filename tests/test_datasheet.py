@@ -219,3 +219,58 @@ def test_drift_without_vco_bands_is_not_measured(tmp_path):
     shutil.rmtree(signoff / "shale_lock" / "spec" / "vco_bands")
     _, text = generate(tmp_path, signoff=signoff)
     assert f"vco_bands printed no drift figures in the {LABEL}" in text
+
+
+CROSSINGS = ROOT / "tests" / "cases" / "datasheet_crossings"
+STEP = ROOT / "tests" / "cases" / "datasheet_supply_step"
+
+
+def generate_with(tmp_path, extra):
+    out = tmp_path / "datasheet.md"
+    code = datasheet.main(["--run", LABEL, "--signoff", str(CASE), "--out", str(out)] + extra)
+    return code, (out.read_text() if out.is_file() else "")
+
+
+def test_crossings_come_from_every_folder_given(tmp_path):
+    code, text = generate_with(tmp_path, ["--crossings", str(CROSSINGS / "a"), str(CROSSINGS / "b"),
+                                          "--crossings-run", "test crossings"])
+    assert code == 0
+    assert "from vco_bands in the test crossings" in text
+    header = next(line for line in text.splitlines() if line.startswith("| Figure | Unit | ss_hot |"))
+    assert header.split(" | ")[2:4] == ["ss_hot", "ss_cold_high"]
+    assert "| Drift room | C | 75 | not measured | 125 | not measured | not measured | not measured |" in text
+    assert "| Clock change with supply | MHz/V | 68.40 | not measured | -85.60 |" in text
+
+
+def test_crossing_in_two_folders_fails(tmp_path):
+    code, _ = generate_with(tmp_path, ["--crossings", str(CROSSINGS / "a"), str(CROSSINGS / "a"),
+                                       "--crossings-run", "test crossings"])
+    assert code == 1
+
+
+def test_no_crossings_are_said_so(tmp_path):
+    _, text = generate_with(tmp_path, [])
+    assert "No crossing runs were given to this datasheet" in text
+    assert "No supply_step run was given to this datasheet" in text
+
+
+def test_supply_step_figures_per_corner(tmp_path):
+    code, text = generate_with(tmp_path, ["--supply-step", str(STEP), "--supply-step-run", "test step"])
+    assert code == 0
+    assert "(supply_step in the test step, schematic with the core extracted)" in text
+    assert "| Lock high throughout |  | yes | no | not measured |" in text
+    assert "| its error against 6.25 ns | % | 0.8000 | -4 | not measured |" in text
+    assert "| Worst window count error from the down edge | cycles | 0.4200 | 2.500 | not measured |" in text
+
+
+def test_supply_step_without_figures_is_not_measured(tmp_path):
+    code, text = generate_with(tmp_path, ["--supply-step", str(tmp_path / "none"),
+                                          "--supply-step-run", "test step"])
+    assert code == 0
+    assert "supply_step printed no figures in the test step, so the step is not measured." in text
+
+
+@pytest.mark.parametrize("extra", [["--crossings", str(CROSSINGS / "a")], ["--supply-step", str(STEP)]])
+def test_folders_need_their_run_names(tmp_path, extra):
+    with pytest.raises(SystemExit):
+        generate_with(tmp_path, extra)

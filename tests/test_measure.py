@@ -896,3 +896,88 @@ def test_signoff_temperature():
     assert measure.signoff_temperature({"SIGNOFF_TEMP": "-40"}) == -40.0
     with pytest.raises(measure.MeasureError):
         measure.signoff_temperature({})
+
+
+# SUPPLY STEP
+
+def step_trace(nominal=1.2, depth=0.05, down=1e-6, up=2.5e-6, edge=10e-9, end=4e-6):
+    times = [0.0, down - edge / 2, down + edge / 2, up - edge / 2, up + edge / 2, end]
+    values = [nominal, nominal, nominal - depth, nominal - depth, nominal, nominal]
+    grid = np.linspace(0, end, 40001)
+    return grid, np.interp(grid, times, values)
+
+
+def test_supply_step_edges_at_half_depth():
+    t, v = step_trace()
+    down, up = measure.supply_step(t, v, 1.2, 0.05)
+    assert down == pytest.approx(1e-6, abs=1e-12)
+    assert up == pytest.approx(2.5e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("trace, message", [
+    (dict(depth=-0.05), "crosses"),  # a step up, the wrong sign
+    (dict(depth=0.03), "holds"),  # too shallow
+    (dict(depth=0.07), "holds"),  # too deep
+    (dict(nominal=1.21), "off"),  # not at the corner's supply
+])
+def test_supply_step_unlike_the_asked_one_fails(trace, message):
+    t, v = step_trace(**trace)
+    with pytest.raises(MeasureError, match=message):
+        measure.supply_step(t, v, 1.2, 0.05)
+
+
+def test_supply_step_needs_one_step():
+    t, v = step_trace()
+    v = np.where((t > 3.0e-6) & (t < 3.2e-6), 1.15, v)
+    with pytest.raises(MeasureError, match="4 times"):
+        measure.supply_step(t, v, 1.2, 0.05)
+
+
+def test_single_periods_and_worst_sign():
+    rises = [0.0, 6.25e-9, 12.60e-9, 18.85e-9, 25.0e-9]
+    periods = measure.single_periods(rises, 0.0, 25.0e-9)
+    assert np.allclose(periods, [6.25e-9, 6.35e-9, 6.25e-9, 6.15e-9])
+    worst, error = measure.worst_period(periods, 6.25e-9)
+    assert worst == pytest.approx(6.35e-9)
+    assert error == pytest.approx(0.016)
+    worst, error = measure.worst_period([6.25e-9, 6.1e-9, 6.3e-9], 6.25e-9)
+    assert worst == pytest.approx(6.1e-9)
+    assert error == pytest.approx(-0.024)
+
+
+def test_single_periods_keep_to_the_window():
+    rises = np.arange(0, 100e-9, 5e-9)
+    assert len(measure.single_periods(rises, 12e-9, 31e-9)) == 3
+    with pytest.raises(MeasureError):
+        measure.single_periods(rises, 12e-9, 14e-9)
+    with pytest.raises(MeasureError):
+        measure.single_periods(rises, 31e-9, 12e-9)
+
+
+def test_cycle_count_interpolates_both_ends():
+    rises = np.arange(0, 1e-6, 10e-9)
+    assert measure.cycle_count(rises, 5e-9, 805e-9) == pytest.approx(80)
+    assert measure.cycle_count(rises, 2.5e-9, 805e-9) == pytest.approx(80.25)
+    assert measure.cycle_count(rises, 5e-9, 802.5e-9) == pytest.approx(79.75)
+    with pytest.raises(MeasureError):
+        measure.cycle_count(rises, 805e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.cycle_count(rises, 5e-9, 995e-9)  # no edge after the stop
+
+
+def test_reference_windows_are_consecutive():
+    edges = 10e-9 + 100e-9 * np.arange(30)
+    windows = measure.reference_windows(edges, 50e-9, 2.5e-6, 8)
+    assert windows[0] == (pytest.approx(110e-9), pytest.approx(910e-9))
+    assert windows[1][0] == windows[0][1]
+    assert len(windows) == 2  # the third would end at 2.51 us
+    with pytest.raises(MeasureError):
+        measure.reference_windows(edges, 50e-9, 600e-9, 8)
+
+
+def test_low_time_counts_only_low():
+    t = np.array([0, 1, 2, 3, 4, 5]) * 1e-9
+    v = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    assert measure.low_time(t, v, 0.6, 0, 5e-9) == pytest.approx(2e-9)
+    assert measure.low_time(t, 1.2 - v, 0.6, 0, 5e-9) == pytest.approx(3e-9)
+    assert measure.low_time(t, v, 0.6, 2.5e-9, 5e-9) == pytest.approx(1e-9)
