@@ -277,7 +277,9 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list
 
 Longer runs are make targets whose results doc/long_runs.md records:
 `make pll_lock_corners`, `make pll_locked_samples`, `make -j6 crossings`, `make temperature_step`,
-`make precharge` and `make model_agreement`. `make datasheet` writes
+`make precharge`, `make model_agreement` and `make supply_step` (the whole macro through a 50 mV
+supply step while locked, at tt, slow and fast on three cores; 79 to 86 minutes a corner beside
+other runs on 2026-12-26). `make datasheet` writes
 doc/datasheet.md and its plots from the sign-off run in build/signoff.
 
 ## Layout of the repository
@@ -292,7 +294,7 @@ doc/datasheet.md and its plots from the sign-off run in build/signoff.
 | layout/ | The drawing script of vco_core and its plot |
 | shale_lock/ | Measurement code, the model and agreement benches, the datasheet, plot and CPU-table generators, and the sizing script with its generated tables |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| sweeps/ | Configurations for runs outside CI (the corner crossings, the precharge and the temperature step) |
+| sweeps/ | Configurations for runs outside CI (the corner crossings, the precharge, the temperature step, model_agreement and the supply step) |
 | studies/ | Design studies outside CI, with their scripts and candidate netlists (the VCO's drift and supply sensitivity, doc/failures/vco_drift.md) |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults |
 | doc/ | Datasheet, design review table, design failure notes, long-run records and plots |
@@ -309,16 +311,14 @@ not built stands in `signoff/pending`, which `.ci/run` prints. In short:
   schematics with estimated wire loads.
 - The specification's own script for LU.b and the wide-metal spacing is not
   written, because signoff's DRC runs the kit's deck, which holds both rules.
-- The crossings outside CI (`make -j6 crossings`: ss at 85 C, ff at 1.08 V
-  and 85 C, ff at -40 C, typical transistors with wcs and bcs passives) ran
-  on the extracted core on 2026-12-25 and every row they feed held, band_low
-  at ff, 1.08 V and 85 C at 76.9 MHz among them. At tt with bcs passives
-  pll_locked did not settle within 3.5 us (doc/long_runs.md). sweeps/crossings.toml
-  now also holds ss at 1.32 V and -40 C, for the drift room's warming at the
-  high supply. vco_bands alone ran at all six crossings on 2026-12-26 (08:16
-  UTC): every band row held, the drift room was 67 to 125 C and the supply
-  sensitivity missed 25 MHz/V at each (doc/long_runs.md). cp_amp_loop and
-  pll_locked were not run again there.
+- The crossings outside CI (`make -j6 crossings`: ss at 85 C and at 1.32 V
+  and -40 C, ff at 1.08 V and 85 C, ff at -40 C, typical transistors with
+  wcs and bcs passives) ran again on 2026-12-26 (doc/long_runs.md). Every
+  row they feed held but supply_sensitivity, which missed 25 MHz/V at each;
+  drift_room was 75 C at ss, 1.08 V and 85 C and 125 C at the other ss and
+  ff crossings. pll_locked settled at every crossing, at ss at 1.32 V and at
+  tt with wcs passives only when run again by hand, because signoff stopped
+  both at their 30-minute time-out.
 - Plan figures that are not met: the PFD's reset pulse is 0.39 to 0.88 ns
   against the pump switches' 0.2 ns plus margin, the filter's precharge
   settles 2.8 us after en at slow against the 0.8 us it is given and its
@@ -328,9 +328,10 @@ not built stands in `signoff/pending`, which `.ci/run` prints. In short:
 - The project rows drift_room (25 C at slow against 62.5) and
   supply_sensitivity (28.2 to 174.5 MHz/V against 25) are missed. The VCO
   and its bias are not yet changed for them. Five designs were tried and
-  recorded (doc/failures/vco_drift.md), and none keeps every band row. The
-  whole-loop supply step with the logic is not built as a make target yet,
-  and the drawn core is not redrawn.
+  recorded (doc/failures/vco_drift.md), and none keeps every band row, so
+  the drawn core is not redrawn. `make supply_step` (2026-12-26) held lock
+  through a 50 mV step at tt, but at slow and fast lock fell and stayed low
+  (signoff/pending, supply_step_lock; doc/long_runs.md).
 
 ## CPU time
 

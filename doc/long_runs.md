@@ -457,3 +457,90 @@ alone and the DAC unit back on the fixed reference, ran the same way at
 | floor 2.8 uA | fast | 4 | 125 C | -89.1 MHz/V | 74.0 MHz | 20.2 MHz | 3.30 MHz |
 
 Neither is landed (doc/failures/vco_drift.md).
+
+## Supply step while locked, 2026-12-26
+
+`make supply_step` (sweeps/supply_step.toml, benches/supply_step.sp) on
+890b0bd, started at 10:42 UTC, the three corners at once beside four to
+seven other runs: the whole macro with its logic locks from en at N = 16;
+1.5 us after lock first rises the macro's supply steps 50 mV down with
+10 ns edges, is held there for 1.5 us, steps back up and is held for 1.5 us
+more. The bias mirror, the reference and the logic inputs stay on the
+nominal supply. A window count is the clock's cycles over 8 reference
+periods from lock rising, interpolated between edges (target 128); the
+logic's own windows are not read.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lock after en | 9.71 us | 9.71 us | 8.81 us |
+| Lock high throughout | yes | **no** (low 1,820 ns) | **no** (low 1,820 ns) |
+| Worst single period from the down edge | 6.174 ns (-1.22%) | 5.792 ns (-7.32%) | 6.571 ns (+5.14%) |
+| Worst single period before the step | -0.13% | -0.27% | -0.20% |
+| Worst window count error from the down edge | 0.22 cycles | 2.45 cycles | 0.98 cycles |
+| vctrl before, on the low supply, at the end | 0.5224, 0.5082, 0.5230 V | 0.5028, 0.6641, 0.4872 V | 0.6945, 0.6324, 0.6978 V |
+| Analysis time | 5,009 s | 4,719 s | 5,144 s |
+
+Each window's count and mean phase offset (start of the window after en):
+
+| tt | slow | fast |
+|---|---|---|
+| 10.011 us: 127.992, 7.5 ps | 10.011 us: 127.988, -49.9 ps | 9.111 us: 128.000, 51.5 ps |
+| 10.811 us: 128.138, -105.9 ps | 10.811 us: 126.612, 791.4 ps | 9.911 us: 128.707, -745.7 ps |
+| 11.611 us: 127.940, -773.0 ps | 11.611 us: 128.231, 9,960.2 ps | 10.711 us: 127.555, -3,232.7 ps |
+| 12.411 us: 127.784, -92.9 ps | 12.411 us: 130.455, 1,844.8 ps | 11.511 us: 127.018, 250.1 ps |
+| 13.211 us: 128.079, 710.5 ps | 13.211 us: 127.650, -8,134.2 ps | 12.311 us: 128.497, 3,377.5 ps |
+
+The down edge falls in the second window at every corner. At tt the loop
+held lock and vctrl moved 14.1 mV, about 23 MHz/V at vco_bands' 81 MHz/V of
+Kvco, near the 28.2 MHz/V that vco_bands reads at fixed vctrl. Every window
+there stayed within 0.22 cycles of 8N, inside the plan's one cycle, but the
+worst single period, 1.22% short at the up edge (12.92 us), is beyond the
+0.8% that the plan's 25 MHz/V would allow the clock to move. At slow and
+fast two consecutive windows of the logic missed 8N, and lock fell at
+12.61 us (slow, on the low supply) and 11.71 us (fast) and stayed low to the
+end of the run. vctrl moved +161 mV at slow and -62 mV at fast, about 197
+and 105 MHz/V at Kvco of 61 and 84 MHz/V, the sign and about the size of
+vco_bands' +174.5 and -98.6 MHz/V. The worst single period came at the up
+edge at slow (12.93 us) and 0.4 us after the down edge at fast. The step
+therefore fails at slow and fast, as shale_lock:spec:supply_sensitivity
+predicts.
+
+## Crossings again, 2026-12-26
+
+`make -j4 crossings` on 890b0bd (the circuits of c6e420c: no block has
+changed since the crossings of 2026-12-25), started at 10:42 UTC beside the
+three supply_step runs, each crossing running cp_amp_loop, vco_bands and
+pll_locked one after another on one core. make stopped after the first four
+crossings because pll_locked at ss_cold_high ran past its 30-minute
+time-out, and `make -j2 crossing_tt_wcs crossing_tt_bcs`, started at 11:30
+UTC, ran the other two, where pll_locked at tt_wcs also ran past it. Both
+decks were then run again by hand, unchanged, with ngspice in a folder of
+their own (build/runs/pll_locked_CROSSING_by_hand) and no time-out, and
+benches/pll_locked_post.py read their traces.
+
+| Crossing | band_low | band_high | overlap_min | step_room_left | Pump PM, dump error | Drift band, vctrl | Drift room | Supply | pll_locked band, vctrl_v, spo_ps |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs | 62.0 MHz | 273.4 MHz | 0.513 | 1.86 MHz | 72.2 deg, 4.0 mV | 6, 0.575 V | 75 C | +68.4 MHz/V | 6, 0.570 V, 34.1 ps |
+| ss, 1.32 V, -40 C, wcs | 53.0 MHz | 288.0 MHz | 0.554 | 4.13 MHz | 72.9 deg, 2.7 mV | 6, 0.673 V | 125 C | +34.0 MHz/V | time-out; by hand 6, 0.671 V, 29.3 ps |
+| ff, 1.08 V, 85 C, bcs | 76.9 MHz | 377.2 MHz | 0.538 | 8.14 MHz | 66.1 deg, 4.6 mV | 4, 0.453 V | 125 C | -85.6 MHz/V | 3, 0.628 V, 50.2 ps |
+| ff, 1.32 V, -40 C, bcs | 66.2 MHz | 369.5 MHz | 0.574 | 7.21 MHz | 52.1 deg, 3.2 mV | 4, 0.631 V | 125 C | -73.1 MHz/V | 4, 0.626 V, 40.3 ps |
+| tt, 1.2 V, 27 C, wcs | 62.2 MHz | 319.7 MHz | 0.538 | 4.33 MHz | 78.2 deg, 3.6 mV | 5, 0.596 V | 67 C | -27.7 MHz/V | time-out; by hand below |
+| tt, 1.2 V, 27 C, bcs | 66.8 MHz | 344.6 MHz | 0.608 | 8.63 MHz | 66.4 deg, 3.6 mV | 4, 0.633 V | 67 C | -40.5 MHz/V | 4, 0.630 V, 49.4 ps |
+
+Every row that these benches feed held at every crossing but
+supply_sensitivity, which missed 25 MHz/V at each, and drift_room held at
+every crossing where it is judged (62.5 C, shortest 75 C at ss, 1.08 V,
+85 C). The drift and supply figures equal those of vco_bands' run of
+08:16 UTC. Each
+vco_bands run took 680 to 865 s of wall time, six or seven runs at once.
+pll_locked settled at every crossing that finished. At tt with bcs
+passives it now settled 2.9 us after closing, in band 4, where the run of
+2026-12-25 found band 5 and did not settle; the search rule that pll_locked
+gained on 2026-12-26 moved it. At ff, 1.08 V and 85 C, pll_locked's search
+picked band 3 and vco_bands' band 4: there 160 MHz lies near the middle
+between the two bands' mid-rail frequencies, so the k+1 compare is close to
+a tie, and the two benches time the VCO differently (pll_locked over eight
+divider periods of a fresh run at mid-rail, vco_bands over a few periods of
+clk_out in a slot of one of its runs). pll_locked took
+1,151 to 1,776 s of elapsed time where it finished inside signoff; the run
+by hand at ss_cold_high took 1,963 s, settling 3.1 us after closing.

@@ -268,6 +268,21 @@ the drawn core, or give the ring a supply of its own.
   mid-rail, and that alone moves the room by tens of degrees, so a design
   must be judged at the lowest lock point that the search can leave.
 
+## A ring supply of its own (reasoning, not simulated)
+
+The fixed-current runs above also bound what a regulated ring supply could
+do; no regulator was simulated. A regulator from vdd needs some dropout, so
+at the lowest supply of 1.08 V the ring would run below it. Its supply
+sensitivity would then be the regulator's rejection alone, but the ring at
+fixed current drifts most where its headroom is least: +16.0% over 125 C on
+ss at 1.08 V, against +8.4% at 1.20 V and +2.8% at 1.32 V. Below 1.08 V the
+trend of those runs puts the slow corner's drift higher still, so a fixed
+ring supply would trade the supply term for a larger temperature term
+there. A ring supply that rose with the thresholds (ss and cold) would need
+more than 1.08 V. Starving currents that follow the ring's headroom, with
+the V-to-I in the core scaled with them, remain the next design, and they
+change the drawn core.
+
 The study's scripts and netlists are in studies/vco_drift: run.sh runs
 every step in order, study.py writes and runs the decks, summary.py prints
 the tables above, sizing/ holds the DC sweeps, and candidate/ the two
