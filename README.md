@@ -251,9 +251,11 @@ sign-off run's report.json and spec/table.md, so every verdict and worst
 figure in it is signoff's own. The target also runs vco_noise, which no row
 uses, and names that run for the period-jitter estimate. The band table and
 a lock transient are plotted by shale_lock/plots.py. The committed datasheet
-comes from the `.ci/run` of f5570e2, made before the generator gained its
-section on drift and supply, so it lacks that section. It was not made
-again from the `.ci/run` of fe174ea, whose whole-loop runs timed out.
+comes from the `.ci/run` of a231660 (started 12:17 UTC on 2026-12-26), with
+the crossings' drift figures and the supply step from their make runs of
+890b0bd (`make datasheet` names them through CROSSINGS_RUN and STEP_RUN).
+Its phase_offset_mismatch is not measured, because 9 of 10 pll_locked
+samples ran into their time-out on that machine.
 
 ## Set-up
 
@@ -392,6 +394,15 @@ minutes against its 6.
 `.ci/run` prints its own wall time at its end: 5,219 s (87 minutes) for
 f5570e2 on 8 cores with an empty HOME, against the specification's aim of
 30 minutes, the plan's 90 and CI's limit of 120, with `make
-model_agreement` running beside it for 57 of those minutes. The aim of 30
+model_agreement` running beside it for 57 of those minutes. On the machine of
+this checkout the `.ci/run` of a231660 (started 12:17 UTC on 2026-12-26,
+empty HOME, with one pll_locked run by hand beside it for its first 35
+minutes) ended with exit 0 in 7,571 s (126 minutes), SIGNOFF OPEN for the
+macro and PASS for the drawn core, past CI's limit of 120 minutes: the same
+decks ran about 1.5 times slower there (pll_lock 91.1 to 94.6 minutes a
+corner, vco_bands 7.3 to 15.9, the model 14.8 to 19.2, the model's fault
+24.9, 726 minutes of benches in all), and 9 of the 10 pll_locked samples
+ran into their 30-minute time-out, so the stretch row phase_offset_mismatch
+printed no figure. The aim of 30
 minutes is out of reach while three whole-loop runs are in CI, and a machine
 of 2 cores could not run CI within its limit.

@@ -524,7 +524,7 @@ benches/pll_locked_post.py read their traces.
 | ss, 1.32 V, -40 C, wcs | 53.0 MHz | 288.0 MHz | 0.554 | 4.13 MHz | 72.9 deg, 2.7 mV | 6, 0.673 V | 125 C | +34.0 MHz/V | time-out; by hand 6, 0.671 V, 29.3 ps |
 | ff, 1.08 V, 85 C, bcs | 76.9 MHz | 377.2 MHz | 0.538 | 8.14 MHz | 66.1 deg, 4.6 mV | 4, 0.453 V | 125 C | -85.6 MHz/V | 3, 0.628 V, 50.2 ps |
 | ff, 1.32 V, -40 C, bcs | 66.2 MHz | 369.5 MHz | 0.574 | 7.21 MHz | 52.1 deg, 3.2 mV | 4, 0.631 V | 125 C | -73.1 MHz/V | 4, 0.626 V, 40.3 ps |
-| tt, 1.2 V, 27 C, wcs | 62.2 MHz | 319.7 MHz | 0.538 | 4.33 MHz | 78.2 deg, 3.6 mV | 5, 0.596 V | 67 C | -27.7 MHz/V | time-out; by hand below |
+| tt, 1.2 V, 27 C, wcs | 62.2 MHz | 319.7 MHz | 0.538 | 4.33 MHz | 78.2 deg, 3.6 mV | 5, 0.596 V | 67 C | -27.7 MHz/V | time-out; by hand 5, 0.598 V, 36.6 ps |
 | tt, 1.2 V, 27 C, bcs | 66.8 MHz | 344.6 MHz | 0.608 | 8.63 MHz | 66.4 deg, 3.6 mV | 4, 0.633 V | 67 C | -40.5 MHz/V | 4, 0.630 V, 49.4 ps |
 
 Every row that these benches feed held at every crossing but
@@ -543,4 +543,20 @@ a tie, and the two benches time the VCO differently (pll_locked over eight
 divider periods of a fresh run at mid-rail, vco_bands over a few periods of
 clk_out in a slot of one of its runs). pll_locked took
 1,151 to 1,776 s of elapsed time where it finished inside signoff; the run
-by hand at ss_cold_high took 1,963 s, settling 3.1 us after closing.
+by hand at ss_cold_high took 1,963 s, settling 3.1 us after closing, and the
+one at tt_wcs, started at 12:16 UTC beside `.ci/run`, took 2,200 s, settling
+3.4 us after closing.
+
+## Inside .ci/run of a231660, 2026-12-26
+
+`.ci/run` on a clean clone of a231660 with an empty HOME, started at 12:17
+UTC beside the pll_locked run by hand at tt_wcs for its first 35 minutes,
+ended with exit 0 in 7,571 s: SIGNOFF OPEN for the macro (every failure
+pending) and SIGNOFF PASS for the drawn core, 412 tests passed, the three
+faults caught (25 minutes, after every bench). pll_lock ran 91.1 to 94.6
+minutes a corner and gave the figures of the runs before (lock 9.71, 9.71
+and 8.81 us, vctrl 0.5223, 0.5029 and 0.6946 V, spo 33.9, 19.1 and 52.0
+ps at tt, slow and fast). Samples 1 to 9 of pll_locked ran into their
+30-minute time-out, and sample 10 settled at 106.1 ps, so the stretch row
+phase_offset_mismatch printed no figure. The machine ran the same decks
+about 1.5 times slower than the one of f5570e2's CI.
