@@ -108,7 +108,7 @@ precharge: $(GDS)
 	$(call SIM,sweeps/precharge.toml precharge -j 1)
 
 # The whole macro through a 50 mV supply step while locked, at tt, slow and
-# fast, about two hours of three cores
+# fast, three cores for 79 to 86 minutes beside other runs (2026-12-26)
 supply_step: $(COSIM_LIB) $(GDS)
 	$(call SIM,sweeps/supply_step.toml supply_step --samples 0 -j 3)
 
