@@ -6,7 +6,7 @@ Shale-lock supply step while locked at N = 16
 * they would if another block drove them.
 .csparam vddc = {vdd}
 .csparam step_after = 1.5u ; lock first rising to the start of the down edge, a settled stretch before the step
-.csparam step_depth = 0.05
+.csparam step_depth = 0.05 ; the step that the plan's 25 MHz/V is set for, 50 mV with 10 ns edges
 .csparam step_edge = 10n
 .csparam step_hold = 1.5u ; at the low supply, and again at the nominal one after the up edge
 .csparam lock_deadline = 15.41u ; pll_lock's own deadline, 15 us after en and 0.21 us more
@@ -60,7 +60,8 @@ save v(en) v(lock) v(xdut.refsq) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsup) v(v
 
 * LOCK, OR THE DEADLINE
 * The run stops at whichever comes first. A loop that has not locked by the
-* deadline gets no step, and the post script finds no lock.
+* deadline gets no step, and the post script finds no lock. The run's end of
+* 21 us leaves room for a lock at the deadline and the step's 4.52 us after it.
 let half = vddc/2
 stop when v(lock) > $&half
 stop when time > $&lock_deadline

@@ -23,18 +23,28 @@ def figures(run_dir, vdd):
     window = measure.read_columns(run_dir / "supply_step_window.txt", ["ref", "fb", "clk", "vctrl", "idd"])
     t = window["time"]
 
+    # The deck places the step after lock first rises, and a loop that never
+    # locks by its deadline gets none
+    en_rise = measure.first_crossing(slow["time"], slow["en"], level, "rise")
+    lock_rises = measure.crossings(slow["time"], slow["lock"], level, "rise")
+    lock_rises = lock_rises[lock_rises > en_rise]
+    if len(lock_rises) == 0:
+        raise measure.MeasureError("lock never rose after en, so the deck made no step")
+    lock_rise = float(lock_rises[0])
+
     # The step as the supply shows it, at half its depth
     down, up = measure.supply_step(slow["time"], slow["supply"], vdd, STEP_DEPTH)
     end = float(slow["time"][-1])
-    lock = measure.lock_time(slow["time"], slow["en"], slow["lock"], level, until=down)
-    if lock is None:
+    if measure.lock_time(slow["time"], slow["en"], slow["lock"], level, until=down) is None:
         raise measure.MeasureError(f"lock is low at the down edge ({down * 1e6:.4g} us)")
-    lock_rise = measure.first_crossing(slow["time"], slow["en"], level, "rise") + lock
     after_lock = down - lock_rise
     expected = STEP_AFTER + STEP_EDGE / 2
     if abs(after_lock - expected) > 5e-9:
-        raise measure.MeasureError(f"the down edge comes {after_lock * 1e9:.1f} ns after lock rose, "
+        raise measure.MeasureError(f"the down edge comes {after_lock * 1e9:.1f} ns after lock first rose, "
                                    f"not {expected * 1e9:.1f} ns")
+    if abs(up - down - (STEP_EDGE + STEP_HOLD)) > 5e-9:
+        raise measure.MeasureError(f"the supply is low for {(up - down) * 1e9:.1f} ns between its edges, "
+                                   f"not {(STEP_EDGE + STEP_HOLD) * 1e9:.0f} ns")
     if end < up + STEP_EDGE / 2 + STEP_HOLD - 1e-9:
         raise measure.MeasureError(f"the run ends {(end - up) * 1e9:.1f} ns after the up edge, "
                                    f"before the hold of {STEP_HOLD * 1e9:.0f} ns")
@@ -58,12 +68,13 @@ def figures(run_dir, vdd):
     if not before or not during:
         raise measure.MeasureError("no whole window before the step, or none after it")
 
-    vctrl_before = measure.window_mean(t, window["vctrl"], down - MEAN_SPAN, down)
-    vctrl_low = measure.window_mean(t, window["vctrl"], up - MEAN_SPAN, up)
+    # Each stretch's mean ends where the edge that closes it starts
+    vctrl_before = measure.window_mean(t, window["vctrl"], down - STEP_EDGE / 2 - MEAN_SPAN, down - STEP_EDGE / 2)
+    vctrl_low = measure.window_mean(t, window["vctrl"], up - STEP_EDGE / 2 - MEAN_SPAN, up - STEP_EDGE / 2)
     vctrl_after = measure.window_mean(t, window["vctrl"], end - MEAN_SPAN, end)
     lock_low = measure.low_time(slow["time"], slow["lock"], level, down, end)
     result = {
-        "lock_time_us": lock * 1e6,
+        "lock_time_us": (lock_rise - en_rise) * 1e6,
         "step_down_us": down * 1e6,
         "step_up_us": up * 1e6,
         "lock_held": 1.0 if lock_low == 0 else 0.0,

@@ -549,11 +549,10 @@ def supply_step(t, v, nominal, depth, tolerance=1e-3):
 
     down, up = at(changes[0]), at(changes[1])
     guard = (up - down) / 4
-    outside = (t < down - guard) | (t > up + guard)
     before, after = t < down - guard, t > up + guard
     if not before.any() or not after.any():
         raise MeasureError("the trace holds no nominal supply before the step or after it")
-    worst = float(np.abs(v[outside] - nominal).max())
+    worst = float(np.abs(v[before | after] - nominal).max())
     if worst > tolerance:
         raise MeasureError(f"the supply is {1e3 * worst:.3f} mV off {nominal:.6g} V outside the step")
     low = window_mean(t, v, down + guard, up - guard)

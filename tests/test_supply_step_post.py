@@ -44,19 +44,20 @@ def write_file(path, columns):
 
 
 def write_run(run_dir, vdd=VDD, depth=0.05, step_after=STEP_AFTER, lock_drop=None, hold_after=STEP_HOLD,
-              low_scale=1.0, odd_period=None, odd_at=None, vctrl=(0.52, 0.51, 0.52)):
+              low_scale=1.0, odd_period=None, odd_at=None, vctrl=(0.52, 0.51, 0.52), low_hold=STEP_HOLD,
+              locks=True):
     down_start = LOCK_RISE + step_after
-    up_start = down_start + STEP_EDGE + STEP_HOLD
+    up_start = down_start + STEP_EDGE + low_hold
     end = up_start + STEP_EDGE + hold_after
     supply = [(0.0, vdd), (down_start, vdd), (down_start + STEP_EDGE, vdd - depth),
               (up_start, vdd - depth), (up_start + STEP_EDGE, vdd), (end, vdd)]
     en = [(0.0, 0.0), (0.2e-6, 0.0), (0.201e-6, vdd)]
-    lock = [(0.0, 0.0), (LOCK_RISE - 50e-12, 0.0), (LOCK_RISE + 50e-12, vdd)]
+    lock = [(0.0, 0.0), (LOCK_RISE - 50e-12, 0.0), (LOCK_RISE + 50e-12, vdd * locks)]
     if lock_drop is not None:
         start, length = lock_drop
         lock += [(start - 50e-12, vdd), (start + 50e-12, 0.0),
                  (start + length - 50e-12, 0.0), (start + length + 50e-12, vdd)]
-    lock.append((end, vdd))
+    lock.append((end, vdd * locks))
     band = [(0.0, 5.0), (end, 5.0)]
     slow_grid = np.unique(np.round([t for points in (supply, en, lock) for t, _ in points], 15))
     slow = {"time": slow_grid}
@@ -151,9 +152,11 @@ def test_levels_follow_supply(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     ({"depth": 0.03}, "the step holds"),
     ({"depth": -0.05}, "crosses"),
-    ({"step_after": 1.0e-6}, "after lock rose"),
+    ({"step_after": 1.0e-6}, "after lock first rose"),
     ({"lock_drop": (LOCK_RISE + 1.0e-6, 0.6e-6)}, "lock is low at the down edge"),
     ({"hold_after": 1.0e-6}, "before the hold"),
+    ({"low_hold": 1.0e-6}, "low for"),
+    ({"locks": False}, "lock never rose"),
 ])
 def test_runs_unlike_the_deck_fail(tmp_path, changes, message):
     write_run(tmp_path, **changes)
@@ -180,3 +183,11 @@ def test_missing_supply_column_fails(tmp_path):
     result, figures = run_post(tmp_path)
     assert result.returncode != 0
     assert not figures
+
+
+def test_lock_that_fell_and_rose_before_the_step_counts_from_its_first_rise(tmp_path):
+    write_run(tmp_path, lock_drop=(LOCK_RISE + 0.3e-6, 0.2e-6))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["lock_time_us"] == pytest.approx((LOCK_RISE - EN_RISE) * 1e6, abs=1e-4)
+    assert figures["lock_held"] == 1
