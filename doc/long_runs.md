@@ -508,7 +508,7 @@ predicts.
 The figures above are those that the runs printed. A review then moved the
 ends of the vctrl means from the middle of each edge to its start, so that
 they no longer take in 5 ns of the edge, and benches/supply_step_post.py
-read the same traces again (14:40 UTC): vctrl on the low supply 0.5082,
+read the same traces again (14:28 UTC): vctrl on the low supply 0.5082,
 0.6646 and 0.6322 V, shifts of -14.2, +161.7 and -62.3 mV at tt, slow and
 fast; every other figure was unchanged. doc/datasheet.md keeps the runs'
 own figures.
